@@ -1,0 +1,47 @@
+#!/usr/bin/env python3
+"""Sine conversion against the best-fit line."""
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ringadc.backend import bestfit_errors, worst  # noqa: E402
+from ringadc.conversions import VECTORS, read_conversions  # noqa: E402
+from ringadc.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
+
+SMPE = "v(xadc.xdac1.smpet)"
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    low_power = float(os.environ.get("SIGNOFF_LP", "0")) > 0.5
+    wanted = 8 if low_power else 16
+    wave = read_wrdata(folder / "convert.txt", ["v(inps)", "v(inns)", SMPE] + VECTORS)
+
+    # Pair each result with its sampling instant, the falling edge of the top-plate switch
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    instants = crossings(wave.time, wave[SMPE], vdd / 2, falling=True)
+    results = read_conversions(wave)
+    if len(instants) < len(results):
+        raise WaveformError(f"{len(results)} results but only {len(instants)} sampling instants")
+    print(f"read {len(results)} conversions at {'5' if low_power else '20'} MS/s")
+
+    vin, codes = [], []
+    for index, result in enumerate(results):
+        if not result["valid"]:
+            print(f"conversion {index} flagged invalid, skipped")
+            continue
+        level = float(wave.at("v(inps)", instants[index])[0] - wave.at("v(inns)", instants[index])[0])
+        vin.append(level)
+        codes.append(float(result["code"]))
+        print(f"sample {index} at {instants[index] * 1e9:8.3f} ns: input {level:+.5f} V, code {result['code']}")
+    if len(vin) != wanted:
+        raise WaveformError(f"{len(vin)} valid samples, {wanted} planned")
+
+    print(f"max_err_lsb = {abs(worst(bestfit_errors(vin, codes))):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,119 @@
+* Stage-1 capacitor DAC
+
+* Logic gates and the per-bit bottom-plate driver
+.subckt cdac1_inv a y vdd vss
+XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2:1 for equal edges, tpd 20 ps into 2 fF, table inv_delay_tt
+XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum useful width
+.ends cdac1_inv
+
+.subckt cdac1_nand a b y vdd vss
+XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
+XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
+XNA y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
+XNB mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
+.ends cdac1_nand
+
+.subckt cdac1_nor a b y vdd vss
+XPA y a mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, twice the inverter width
+XPB mid b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, twice the inverter width
+XNA y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the inverter pull-down
+XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matches the inverter pull-down
+.ends cdac1_nor
+
+* bottom plate to vrefp when hi, to vrefn when not, to the input bus while sampling
+.subckt cdac1_drv bot in gate hi smp smpb vrefp vrefn vdd vss wp=1u wn=0.5u ws=0.5u
+Xnand hi smpb pg vdd vss cdac1_nand
+Xnor hi smp ng vdd vss cdac1_nor
+XP bot pg vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; sized per bit, see the instances
+XN bot ng vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; sized per bit, see the instances
+XS bot gate in vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} ; boosted gate, VGS near VDD
+Cw bot vss 2f ; wire estimate, bottom-plate strap
+.ends cdac1_drv
+
+.subckt cdac1 in_p in_n gp gn xp xn outp outn d4 d3 d2 d1 d0 smp smpe rst vrefp vrefn vcm vdd vss
+
+* Input buffers
+Xbd4 d4 d4b vdd vss cdac1_inv
+Xtd4 d4b d4t vdd vss cdac1_inv
+Xbd3 d3 d3b vdd vss cdac1_inv
+Xtd3 d3b d3t vdd vss cdac1_inv
+Xbd2 d2 d2b vdd vss cdac1_inv
+Xtd2 d2b d2t vdd vss cdac1_inv
+Xbd1 d1 d1b vdd vss cdac1_inv
+Xtd1 d1b d1t vdd vss cdac1_inv
+Xbd0 d0 d0b vdd vss cdac1_inv
+Xtd0 d0b d0t vdd vss cdac1_inv
+Xbsmp smp smpb vdd vss cdac1_inv
+Xtsmp smpb smpt vdd vss cdac1_inv
+Xbsmpe smpe smpeb vdd vss cdac1_inv
+Xtsmpe smpeb smpet vdd vss cdac1_inv
+Xbrst rst rstb vdd vss cdac1_inv
+Xtrst rstb rstt vdd vss cdac1_inv
+
+* Bit drivers, p side follows the code
+* Driver widths scale with the capacitor: the MSB gives tau of about 0.3 kohm x 0.25 pF (series
+* top-plate load) = 75 ps at ss_cold, tables ron_nmos_ss_cold (VGS 0.9) and ron_pmos_ss_cold (VGS 0.9).
+Xp4 bp4 in_p gp d4t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=4u
+Xp3 bp3 in_p gp d3t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=2u
+Xp2 bp2 in_p gp d2t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=1u
+Xp1 bp1 in_p gp d1t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
+Xp0 bp0 in_p gp d0t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
+
+* Bit drivers, n side complementary
+Xn4 bn4 in_n gn d4b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=4u
+Xn3 bn3 in_n gn d3b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=2u
+Xn2 bn2 in_n gn d2b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=1u
+Xn1 bn1 in_n gn d1b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
+Xn0 bn0 in_n gn d0b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
+
+* Half-step dummy
+* It is held complementary during the SAR and parked at VCM from the end of reset until the input
+* returns, so it never steps on the edge where stage 2 samples.
+Xdsel rstb smpt dref vdd vss cdac1_nor
+Xdselb dref drefb vdd vss cdac1_inv
+Xdmid rstt smpt dmid vdd vss cdac1_nor
+Xdmidb dmid dmidb vdd vss cdac1_inv
+XDSP bpd gp in_p vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the unit bit
+XDSN bnd gn in_n vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the unit bit
+XDRP bpd dref vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; unit bit pull-down
+XDRN bnd drefb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; unit bit pull-up
+XDMPN bpd dmid vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 30 fF at mid-rail, 20 kohm um at ss_cold still gives 0.6 ns
+XDMPP bpd dmidb vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; transmission-gate partner
+XDMNN bnd dmid vcm vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; transmission-gate partner
+XDMNP bnd dmidb vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; transmission-gate partner
+Cwdp bpd vss 2f ; wire estimate
+Cwdn bnd vss 2f ; wire estimate
+
+* Capacitor array, top plate on the summing node
+* Cu = 30 fF is 20 um2 at 1.5 fF/um2 and keeps the array mismatch near 0.2 LSB rms.
+XC4P xp bp4 cap_cmim w=17.89u l=17.89u ; 16 Cu
+XC3P xp bp3 cap_cmim w=12.65u l=12.65u ; 8 Cu
+XC2P xp bp2 cap_cmim w=8.944u l=8.944u ; 4 Cu
+XC1P xp bp1 cap_cmim w=6.325u l=6.325u ; 2 Cu
+XC0P xp bp0 cap_cmim w=4.472u l=4.472u ; 1 Cu
+XCDP xp bpd cap_cmim w=4.472u l=4.472u ; 1 Cu, half-step dummy
+XC4N xn bn4 cap_cmim w=17.89u l=17.89u ; 16 Cu
+XC3N xn bn3 cap_cmim w=12.65u l=12.65u ; 8 Cu
+XC2N xn bn2 cap_cmim w=8.944u l=8.944u ; 4 Cu
+XC1N xn bn1 cap_cmim w=6.325u l=6.325u ; 2 Cu
+XC0N xn bn0 cap_cmim w=4.472u l=4.472u ; 1 Cu
+XCDN xn bnd cap_cmim w=4.472u l=4.472u ; 1 Cu, half-step dummy
+
+* Feedback capacitors, gain 32 Cu / 2 Cu
+XCFP xp outp cap_cmim w=6.325u l=6.325u ; 2 Cu
+XCFN xn outn cap_cmim w=6.325u l=6.325u ; 2 Cu
+
+* Top-plate switches to VCM
+* Transmission gates at mid-rail: 12 kohm um at ss_cold (tables ron_nmos/ron_pmos, VGS 0.57), so
+* 8 um each gives 1.5 kohm and tau 1.5 ns on 1 pF, settled within the 25 ns of tracking.
+XTPN xp smpet vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
+XTPP xp smpeb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
+XTNN xn smpet vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
+XTNP xn smpeb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
+
+* Wire loads
+Cwxp xp vss 15f ; wire estimate, top-plate bus over the array
+Cwxn xn vss 15f ; wire estimate, top-plate bus over the array
+Cwip in_p vss 10f ; wire estimate, input bus
+Cwin in_n vss 10f ; wire estimate, input bus
+.ends cdac1

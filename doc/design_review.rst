@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+A second reading of the plan added cases S1 to S3. This table keeps each failing case, the fix that
+went into the design and the run or test that covers it. "Not covered yet" means that the part
+that would show the case is not built, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 40 30 25
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Five binary decisions on 16/8/4/2/1/1 Cu end on the lower bin edge, so the residue runs from
+       0 to +0.75 V and a 12 mV comparator offset clips stage 2.
+     - The dummy unit is held complementary during the SAR and parked at VCM from the last DAC
+       update, a half-step shift with no common-mode step (``cells/cdac1.spice``).
+     - ``dc16`` converts the inputs ±46.9 mV, which sit on stage-1 bin edges, and the weight-fit
+       pairs sit on the edges 7/8, 15/16 and 23/24. ``settle`` drives residues of ±0.375 V.
+   * - R2
+     - serious
+     - Skew between smp2 opening and the reset, bottom-plate return and enable pulls the sampled
+       residue toward VCM or kicks it through Cf.
+     - smp2 and amp fall on edge 18 alone. The reset, the bottom-plate return and en follow on edge
+       19. The stage-1 dummy returns with the bottom plates, not on edge 18.
+     - ``convert`` at typical near Nyquist. ``tests/test_seq_rtl.py`` checks that nothing but amp
+       switches with smp2.
+   * - R3
+     - serious
+     - References sized for the attenuated DAC give ±0.832 V full scale and overlap swing past the
+       headroom.
+     - VREFP and VREFN are VCM ± 0.375 V at every corner in every bench.
+     - ``dc16`` prints ``gain_err_pct`` and the codes at ±0.72 V (``code_low``, ``code_high``).
+   * - R4
+     - serious
+     - cdac2 keeps the previous residue through cycles 6 to 10 and shares it onto the output.
+     - smp2 closes on edge 6 while the outputs are held at VCM, which resets cdac2's top plates.
+     - ``settle`` runs +0.75 V after -0.75 V with cdac2 switched as in the converter.
+   * - R5
+     - serious
+     - The auto-zero leaves kT/C on CC as a per-sample offset, 356 µV at 100 fF.
+     - CC is 0.5 pF per side.
+     - ``noise`` adds the integrated ``.noise`` of the auto-zero loop. The model term is not
+       built yet.
+   * - R6
+     - serious
+     - A trim search that accepts a code on ripple alone misses a slow limit cycle and favours a
+       wide dead zone.
+     - Acceptance on ripple, hold and mismatch with half the limit to spare, and ranking against a
+       straight-line fit.
+     - Not covered yet: ``cal/dz_trim.sp`` holds a plain sweep of the eight codes. The 100 ns hold of
+       ``settle`` catches a slow limit cycle. ``tests/test_residue.py`` shows that the 2.5 ns window
+       sees only half of a 0.6 mV cycle.
+   * - R7
+     - minor
+     - The input slews 42 mV/ns near Nyquist, so the clock edge is the wrong sampling instant.
+     - ``convert`` reads the instants from the falling edge of the top-plate switch gate.
+     - ``convert``, ``ringadc/waveform.py`` crossings with their test.
+   * - R8
+     - serious
+     - d_cosim and bridge delays default to 1 ns, so every decision returns a bit late.
+     - d_cosim delay 200 ps, adc_bridge 1 ps, dac_bridge edges 50 ps (``benches/converter.inc``).
+     - ``dc16`` and ``convert``. The bench of one SAR bit's timing margin is not built yet.
+   * - R9
+     - minor
+     - The settle bench had no comparators and swept residues only to ±0.7 V.
+     - Both comparators load the top plates, residues reach ±0.75 V.
+     - ``settle`` instantiates the whole analog chain.
+   * - R10
+     - serious
+     - The planned benches cost about 280 CPU-minutes.
+     - Five residues in ``settle``, 200 ps steps and loosened tolerances in whole-converter runs.
+     - ``.ci/run`` prints its elapsed time.
+   * - R11
+     - minor
+     - Offset, noise, kickback and DAC settling use 22.5 of the 23.4 mV overlap.
+     - Comparator 3σ offset at most 6 mV, DAC settled to 2 mV at the compare instant.
+     - ``cmp`` bench (offset over six samples) and ``dc_linearity_mismatch``.
+   * - R12
+     - minor
+     - A weight from three integer differences carries one code rms of error.
+     - Least squares over the pairs 7/8, 15/16 and 23/24 at two levels half a step apart.
+     - ``dc16``, ``ringadc/backend.py`` with ``tests/test_backend.py``.
+   * - R13
+     - minor
+     - At 5 MS/s the power budget had no lever.
+     - en rises 20 cycles ahead of the auto-zero, bias within 1% in 50 ns.
+     - ``power_lp`` and ``bias_startup_lead`` (``bias.err50_pct``).
+   * - R14
+     - minor
+     - Stage-2 comparator noise was budgeted inconsistently.
+     - Cell noise at most 0.9 mV rms.
+     - ``noise`` carries the budget value, not a simulation, and says so.
+   * - R15
+     - minor
+     - ``.noise`` in the amplify configuration has no operating point.
+     - ``.noise`` at the reset operating point, labelled an estimate.
+     - ``noise``.
+   * - R16
+     - serious
+     - An off-by-one trim slip selects a neighbour that also passes, and a schematic patch never
+       reaches a drawn core.
+     - Planted fault with an inverted trim-switch enable in schematic and layout script.
+     - Not covered yet: the fault and the drawn core are pending.
+   * - S1
+     - serious
+     - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no
+       setup, so a late decision passes every bench.
+     - The comparator is sized for a decision well inside 1.0 ns at ss_cold. The flow must
+       constrain the comparator loop with external delays.
+     - Partly: ``cmp`` prints the decision time at each corner. The flow and a timed
+       co-simulation are not built yet.
+   * - S2
+     - serious
+     - At 5 MS/s the auto-zero opens 50 ns after enable while the bias row allows 100 ns, and after
+       a change to fast speed the second conversion is not flagged.
+     - The bias is held to 1% at 50 ns (own row), and every fast conversion whose auto-zero opens
+       less than 100 ns after enable is flagged invalid.
+     - ``bias_startup_lead``, ``residue_settle_lp`` and ``residue_ripple_lp`` at every corner,
+       ``tests/test_seq_rtl.py`` for the flags.
+   * - S3
+     - serious
+     - The trim search needs waveforms and the corner, which a die does not have.
+     - The trim search must use only cal mode and raw2 (repeatability and fitted weight against
+       code).
+     - Not covered yet: the trim search is pending with this rule.

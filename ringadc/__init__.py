@@ -1,0 +1,1 @@
+"""prowl-ringadc measurement and model code."""

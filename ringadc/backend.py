@@ -1,0 +1,70 @@
+"""Backend combination, weight fit and linearity figures."""
+import numpy as np
+
+LSB = 1.5 / 1024
+NOMINAL_WEIGHT = 32.0
+
+
+def combine(d1, d2, weight=NOMINAL_WEIGHT):
+    """Output code W * D1 + D2 - 16, real-valued, clipped to 0..1023."""
+    code = weight * np.asarray(d1, dtype=float) + np.asarray(d2, dtype=float) - 16
+    return np.clip(code, 0, 1023)
+
+
+def calibrated(d1, d2, weight):
+    """Output code with a fitted weight, scaled so that full scale stays 1024 codes.
+
+    A weight above 32 means that a stage-2 step is smaller than its nominal 23.4 mV at the
+    ring-amplifier output, so W * D1 + D2 counts in those smaller steps and is scaled by 32 / W.
+    """
+    code = (weight * np.asarray(d1, dtype=float) + np.asarray(d2, dtype=float) - 16) * NOMINAL_WEIGHT / weight
+    return np.clip(code, 0, 1023)
+
+
+def fit_weight(pairs):
+    """Least-squares stage-1 weight from conversions of one input under two injected codes.
+
+    Each pair is (d1_a, d2_a, d1_b, d2_b) for the same input, so W * (d1_b - d1_a) = d2_a - d2_b.
+    """
+    pairs = np.asarray(pairs, dtype=float)
+    if pairs.ndim != 2 or pairs.shape[1] != 4 or pairs.shape[0] < 1:
+        raise ValueError("weight fit needs rows of (d1_a, d2_a, d1_b, d2_b)")
+    step = pairs[:, 2] - pairs[:, 0]
+    if np.any(step == 0):
+        raise ValueError("a pair injects the same stage-1 code twice")
+    return float(np.sum(step * (pairs[:, 1] - pairs[:, 3])) / np.sum(step * step))
+
+
+def _ordered(vin, codes):
+    vin = np.asarray(vin, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if vin.shape != codes.shape or vin.size < 3:
+        raise ValueError("linearity needs three inputs or more, each with its code")
+    order = np.argsort(vin)
+    return vin[order], codes[order]
+
+
+def endpoint_errors(vin, codes):
+    """Code errors in LSB from the line through the lowest and highest input."""
+    vin, codes = _ordered(vin, codes)
+    slope = (codes[-1] - codes[0]) / (vin[-1] - vin[0])
+    return codes - (codes[0] + slope * (vin - vin[0]))
+
+
+def bestfit_errors(vin, codes):
+    """Code errors in LSB from the least-squares line."""
+    vin, codes = _ordered(vin, codes)
+    slope, offset = np.polyfit(vin, codes, 1)
+    return codes - (slope * vin + offset)
+
+
+def worst(errors):
+    """Largest error magnitude, with its sign."""
+    errors = np.asarray(errors, dtype=float)
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def gain_error_pct(vin, codes):
+    """Full-scale gain error: endpoint slope against 1 code per LSB."""
+    vin, codes = _ordered(vin, codes)
+    return float(((codes[-1] - codes[0]) / (vin[-1] - vin[0]) * LSB - 1) * 100)

@@ -1,0 +1,62 @@
+# Sequencer RTL tests
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SEQUENCER = ROOT / "rtl" / "ringadc_seq.sv"
+WRAPPER = ROOT / "rtl" / "ringadc_cosim.sv"
+BENCH = ROOT / "tests" / "cases" / "seq" / "tb_ringadc_seq.sv"
+SECTIONS = ["reset", "codes", "overlap", "cal", "lp", "reset mid-conversion"]
+SUMMARY = re.compile(r"^seq_rtl: (\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def run_logged(command, cwd, timeout=120):
+    print("$", " ".join(str(part) for part in command), flush=True)
+    result = subprocess.run(command, cwd=cwd, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, timeout=timeout)
+    print(result.stdout, end="", flush=True)
+    return result.returncode, result.stdout
+
+
+def run_bench(sequencer, work):
+    binary = work / "tb_ringadc_seq.vvp"
+    status, output = run_logged(["iverilog", "-g2012", "-o", binary, BENCH, sequencer], work)
+    assert status == 0, output
+    status, output = run_logged(["vvp", "-n", binary], work)
+    assert status == 0, output
+    summary = SUMMARY.search(output)
+    assert summary, "the bench printed no summary"
+    return int(summary.group(1)), int(summary.group(2)), output
+
+
+def test_lint():
+    # Lint the sequencer as the co-simulation build sees it
+    status, output = run_logged(["verilator", "--lint-only", "-Wall", "--top-module",
+                                 "ringadc_cosim", WRAPPER, SEQUENCER], ROOT)
+    assert status == 0, output
+
+
+def test_closed_loop(tmp_path):
+    passed, failed, output = run_bench(SEQUENCER, tmp_path)
+    assert failed == 0
+    assert passed > 10000
+
+    # Require every section with checks of its own
+    for section in SECTIONS:
+        line = re.search(rf"^{re.escape(section)}: (\d+) passed, (\d+) failed$", output, re.MULTILINE)
+        assert line, f"section {section} missing"
+        assert int(line.group(1)) > 0 and int(line.group(2)) == 0, line.group(0)
+
+
+def test_bench_catches_added_overlap(tmp_path):
+    # Flip the overlap correction in a copy and expect the codes to fail
+    source = SEQUENCER.read_text()
+    subtract = "shifted = sum - 11'd16;"
+    assert source.count(subtract) == 1
+    wrong = tmp_path / "ringadc_seq.sv"
+    wrong.write_text(source.replace(subtract, "shifted = sum + 11'd16;"))
+    passed, failed, output = run_bench(wrong, tmp_path)
+    assert failed > 0
+    assert re.search(r"^codes: \d+ passed, [1-9]\d* failed$", output, re.MULTILINE)
