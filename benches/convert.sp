@@ -29,7 +29,7 @@ Vcc0 cc0 0 0
 + v(raw1_4) v(raw1_3) v(raw1_2) v(raw1_1) v(raw1_0)
 + v(raw2_5) v(raw2_4) v(raw2_3) v(raw2_2) v(raw2_1) v(raw2_0)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ i(Vdd) i(Vrps) i(Vrns) i(Vcms) v(vrps) v(vrns) v(vcms)
++ i(Vdd) i(Vrps) i(Vrns) i(Vcms) v(vdd) v(vrps) v(vrns) v(vcms)
 
 .csparam tstop = {tstop}
 .csparam tstart = {tstart}

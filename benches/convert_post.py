@@ -4,10 +4,12 @@ import os
 import pathlib
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ringadc.backend import bestfit_errors, worst  # noqa: E402
+from ringadc.backend import bestfit_with_delay, worst  # noqa: E402
 from ringadc.conversions import VECTORS, read_conversions  # noqa: E402
 from ringadc.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
@@ -28,19 +30,26 @@ def main():
         raise WaveformError(f"{len(results)} results but only {len(instants)} sampling instants")
     print(f"read {len(results)} conversions at {'5' if low_power else '20'} MS/s")
 
-    vin, codes = [], []
+    def level_at(times):
+        return wave.at("v(inps)", times) - wave.at("v(inns)", times)
+
+    taken, codes = [], []
     for index, result in enumerate(results):
         if not result["valid"]:
             print(f"conversion {index} flagged invalid, skipped")
             continue
-        level = float(wave.at("v(inps)", instants[index])[0] - wave.at("v(inns)", instants[index])[0])
-        vin.append(level)
+        taken.append(instants[index])
         codes.append(float(result["code"]))
-        print(f"sample {index} at {instants[index] * 1e9:8.3f} ns: input {level:+.5f} V, code {result['code']}")
-    if len(vin) != wanted:
-        raise WaveformError(f"{len(vin)} valid samples, {wanted} planned")
+    if len(taken) != wanted:
+        raise WaveformError(f"{len(taken)} valid samples, {wanted} planned")
 
-    print(f"max_err_lsb = {abs(worst(bestfit_errors(vin, codes))):.4f}")
+    # Fit the aperture delay, then the line
+    delay, errors = bestfit_with_delay(taken, level_at, codes)
+    levels = level_at(np.array(taken) + delay)
+    for instant, level, code, error in zip(taken, levels, codes, errors):
+        print(f"sample at {instant * 1e9:8.3f} ns: input {level:+.5f} V, code {code:4.0f}, error {error:+.2f} LSB")
+    print(f"aperture_ps = {delay * 1e12:.1f}")
+    print(f"max_err_lsb = {abs(worst(errors)):.4f}")
 
 
 if __name__ == "__main__":

@@ -5,14 +5,28 @@ XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2
 XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum useful width
 .ends cdac2_inv
 
-* bottom-plate driver, output vrefp when its gate is low
-.subckt cdac2_drv bot a vrefp vrefn vdd vss wp=1u wn=0.5u
-XP bot a vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; sized per bit, see the instances
-XN bot a vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; sized per bit, see the instances
+.subckt cdac2_nand a b y vdd vss
+XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
+XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
+XNA y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
+XNB mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
+.ends cdac2_nand
+
+* bottom plate to the residue while tracking, else to vrefp when hi is high and vrefn when low
+* The sampling switch is a transmission gate because the residue sits near mid-rail.
+.subckt cdac2_drv bot in hi hold holdb vrefp vrefn vdd vss wp=1u wn=0.5u ws=1u
+Xpu hi hold pg vdd vss cdac2_nand
+Xpd hib hold ngb vdd vss cdac2_nand
+Xhib hi hib vdd vss cdac2_inv
+Xng ngb ng vdd vss cdac2_inv
+XP bot pg vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; sized per bit, see the instances
+XN bot ng vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; sized per bit, see the instances
+XSN bot holdb in vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} ; sized per bit, see the instances
+XSP bot hold in vdd sg13_lv_pmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} ; sized per bit, see the instances
 Cw bot vss 1f ; wire estimate, bottom-plate strap
 .ends cdac2_drv
 
-.subckt cdac2 inp inn xp xn d5 d4 d3 d2 d1 d0 smp2 vrefp vrefn vdd vss
+.subckt cdac2 inp inn xp xn d5 d4 d3 d2 d1 d0 smp2 vrefp vrefn vcm vdd vss
 
 * Input buffers
 Xbd5 d5 d5b vdd vss cdac2_inv
@@ -30,24 +44,36 @@ Xtd0 d0b d0t vdd vss cdac2_inv
 Xbs smp2 smp2b vdd vss cdac2_inv
 Xts smp2b smp2t vdd vss cdac2_inv
 
-* Bit drivers
-* A set bit pulls the p-side bottom plate to vrefn, so it subtracts its weight from the held residue
-* and the comparator reads the top plates directly. MSB tau is 0.6 kohm x 0.1 pF at ss_cold
-* (tables ron_nmos_ss_cold and ron_pmos_ss_cold at VGS 0.9).
-Xp5 bp5 d5t vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u
-Xp4 bp4 d4t vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xp3 bp3 d3t vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xp2 bp2 d2t vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xp1 bp1 d1t vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xp0 bp0 d0t vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xn5 bn5 d5b vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u
-Xn4 bn4 d4b vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xn3 bn3 d3b vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xn2 bn2 d2b vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xn1 bn1 d1b vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
-Xn0 bn0 d0b vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u
+* Hold follows smp2 two gates late, so the top plates open first and set the sampling instant
+Xh1 smp2t hold1 vdd vss cdac2_inv
+Xh2 hold1 holdb vdd vss cdac2_inv
+Xh3 holdb hold vdd vss cdac2_inv
 
-* Capacitor array
+* Bit drivers
+* A set bit takes the p-side bottom plate to vrefp. The residue is sampled on the bottom plates,
+* so the comparator's input capacitance attenuates residue and DAC alike and the stage gain stays
+* exact. MSB tau is 0.6 kohm x 0.1 pF at ss_cold (tables ron_nmos_ss_cold and ron_pmos_ss_cold at
+* VGS 0.9); the sampling gates give 3 kohm at mid-rail (12 kohm um, VGS 0.57).
+Xp5 bp5 inp d5t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=4u
+Xp4 bp4 inp d4t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=2u
+Xp3 bp3 inp d3t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=1u
+Xp2 bp2 inp d2t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xp1 bp1 inp d1t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xp0 bp0 inp d0t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xpd bpd inp low hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xn5 bn5 inn d5b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=4u
+Xn4 bn4 inn d4b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=2u
+Xn3 bn3 inn d3b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=1u
+Xn2 bn2 inn d2b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xn1 bn1 inn d1b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xn0 bn0 inn d0b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xnd bnd inn high hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+
+* Dummy unit, a bit that is never set
+Xlow vdd low vdd vss cdac2_inv
+Xhigh low high vdd vss cdac2_inv
+
+* Capacitor array, top plate on the comparator side
 * A 5 fF unit (3.33 um2) keeps the load on the ring amplifier near 0.35 pF per side; its mismatch
 * acts after the gain of 16.
 XC5P xp bp5 cap_cmim w=10.33u l=10.33u ; 32 units
@@ -56,24 +82,25 @@ XC3P xp bp3 cap_cmim w=5.164u l=5.164u ; 8 units
 XC2P xp bp2 cap_cmim w=3.651u l=3.651u ; 4 units
 XC1P xp bp1 cap_cmim w=2.582u l=2.582u ; 2 units
 XC0P xp bp0 cap_cmim w=1.826u l=1.826u ; 1 unit
-XCDP xp vrefp cap_cmim w=1.826u l=1.826u ; dummy unit, a bit that is never set
+XCDP xp bpd cap_cmim w=1.826u l=1.826u ; dummy unit
 XC5N xn bn5 cap_cmim w=10.33u l=10.33u ; 32 units
 XC4N xn bn4 cap_cmim w=7.303u l=7.303u ; 16 units
 XC3N xn bn3 cap_cmim w=5.164u l=5.164u ; 8 units
 XC2N xn bn2 cap_cmim w=3.651u l=3.651u ; 4 units
 XC1N xn bn1 cap_cmim w=2.582u l=2.582u ; 2 units
 XC0N xn bn0 cap_cmim w=1.826u l=1.826u ; 1 unit
-XCDN xn vrefn cap_cmim w=1.826u l=1.826u ; dummy unit, a bit that is never set
+XCDN xn bnd cap_cmim w=1.826u l=1.826u ; dummy unit
 
-* Top-plate sampling switches
-* Transmission gates at mid-rail: 12 kohm um at ss_cold (tables ron_nmos/ron_pmos, VGS 0.57), so
-* 4 um each gives 3 kohm and tau 1 ns on the array, inside the 17.5 ns of tracking.
-XSPN inp smp2t xp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
-XSPP inp smp2b xp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
-XSNN inn smp2t xn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
-XSNP inn smp2b xn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
+* Top-plate switches to VCM, the sampling instant
+* 4 um each gives 3 kohm at mid-rail, tau 1.3 ns on the array and the comparator input.
+XTPN xp smp2t vcm vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
+XTPP xp smp2b vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
+XTNN xn smp2t vcm vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
+XTNP xn smp2b vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; see above
 
 * Wire loads
 Cwxp xp vss 8f ; wire estimate, top-plate bus
 Cwxn xn vss 8f ; wire estimate, top-plate bus
+Cwip inp vss 6f ; wire estimate, residue bus
+Cwin inn vss 6f ; wire estimate, residue bus
 .ends cdac2

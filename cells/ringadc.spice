@@ -10,19 +10,20 @@ Xbootn vinn busn smp gn vdd vss bootsw
 * Stage 1
 Xdac1 busp busn gp gn xp xn outp outn d1_4 d1_3 d1_2 d1_1 d1_0 smp smpe rst vrefp vrefn vcm vdd vss cdac1
 
-* Comparator inputs are swapped because a set bit raises the p-side top plate
+* Both comparators take the n-side top plate on their positive input, because each array samples
+* on its bottom plates and a positive input lowers the p-side top plate
 Xcmp1 xn xp cmp1clk c1p c1n vdd vss strongarm
 
 * Residue amplifier
 Xramp xp xn outp outn vcm az rst amp en trim2 trim1 trim0 vdd vss ramp_core
 
 * Stage 2
-Xdac2 outp outn x2p x2n d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 smp2 vrefp vrefn vdd vss cdac2
-Xcmp2 x2p x2n cmp2clk c2p c2n vdd vss strongarm
+Xdac2 outp outn x2p x2n d2_5 d2_4 d2_3 d2_2 d2_1 d2_0 smp2 vrefp vrefn vcm vdd vss cdac2
+Xcmp2 x2n x2p cmp2clk c2p c2n vdd vss strongarm
 
 * Reference decoupling
-* The references see every bit trial of both stages; 2 pF of MIM on each keeps a 0.5 pF MSB step
-* under 0.1 LSB of droop between trials.
+* The references see every bit trial of both stages. About 2 pF of MIM on each supplies the MSB
+* charge while the bench's 5 ohm source recovers.
 XDRP vrefp vss cap_cmim w=36u l=36u ; 1.9 pF
 XDRN vrefn vss cap_cmim w=36u l=36u ; 1.9 pF
 XDCM vcm vss cap_cmim w=36u l=36u ; 1.9 pF

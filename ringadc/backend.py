@@ -58,6 +58,22 @@ def bestfit_errors(vin, codes):
     return codes - (slope * vin + offset)
 
 
+def bestfit_with_delay(instants, level_at, codes, span=1e-9, step=5e-12):
+    """Best-fit errors with the input read one fitted delay after each given instant.
+
+    A switch opens before its gate's 50% point, so the true sampling instants sit a fixed delay
+    from the measured edges. The delay that gives the smallest rms error is returned with them.
+    """
+    instants = np.asarray(instants, dtype=float)
+    best = None
+    for delay in np.arange(-span, span + step / 2, step):
+        errors = bestfit_errors(level_at(instants + delay), codes)
+        rms = float(np.sqrt(np.mean(errors ** 2)))
+        if best is None or rms < best[0]:
+            best = (rms, float(delay), errors)
+    return best[1], best[2]
+
+
 def worst(errors):
     """Largest error magnitude, with its sign."""
     errors = np.asarray(errors, dtype=float)

@@ -147,11 +147,13 @@ module ringadc_seq (
     end
 
   // Run the stage-1 SAR
+  // The start code is loaded while the input is tracked, so the DAC drivers never see a code
+  // change on the edge that enables them.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       d1       <= 5'd0;
       pointer1 <= 5'd0;
-    end else if (next == offset + 7'd6) begin
+    end else if (next == offset + 7'd1) begin
       d1       <= 5'b10000;
       pointer1 <= 5'b10000;
     end else if (cmp1_enable) begin

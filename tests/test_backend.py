@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from ringadc.backend import (LSB, bestfit_errors, calibrated, combine, endpoint_errors,
-                             fit_weight, gain_error_pct, worst)
+from ringadc.backend import (LSB, bestfit_errors, bestfit_with_delay, calibrated, combine,
+                             endpoint_errors, fit_weight, gain_error_pct, worst)
 
 
 def ideal_conversion(vin, weight=32.0, d1=None):
@@ -94,3 +94,18 @@ def test_gain_error_catches_a_wrong_reference():
 def test_linearity_needs_matching_inputs():
     with pytest.raises(ValueError):
         endpoint_errors([0.1, 0.2], [1, 2, 3])
+
+
+@pytest.mark.parametrize("delay", [-0.3e-9, 0.3e-9])
+def test_aperture_delay_is_found_in_either_direction(delay):
+    frequency = 20e6 * 7 / 16
+    instants = 5e-9 + np.arange(16) / 20e6
+
+    def level_at(times):
+        return 0.668 * np.sin(2 * np.pi * frequency * times + 0.3)
+
+    codes = np.round(level_at(instants + delay) / LSB + 511.5)
+    fitted, errors = bestfit_with_delay(instants, level_at, codes)
+    assert fitted == pytest.approx(delay, abs=20e-12)
+    assert np.max(np.abs(errors)) < 1.0
+    assert np.max(np.abs(bestfit_errors(level_at(instants), codes))) > 5
