@@ -1,17 +1,10 @@
 * Stage-1 capacitor DAC
 
 * Logic gates and the per-bit bottom-plate driver
-.subckt cdac1_inv a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2:1 for equal edges, tpd 20 ps into 2 fF, table inv_delay_tt
-XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum useful width
+.subckt cdac1_inv a y vdd vss wp=1u wn=0.5u
+XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; 2:1 for equal edges, unit 1u/0.5u gives tpd 20 ps into 2 fF, table inv_delay_tt
+XN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; scaled with the load, see the instances
 .ends cdac1_inv
-
-.subckt cdac1_nand a b y vdd vss
-XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
-XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
-XNA y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
-XNB mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
-.ends cdac1_nand
 
 .subckt cdac1_nor a b y vdd vss
 XPA y a mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; two in series, twice the inverter width
@@ -21,11 +14,13 @@ XNB y b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
 .ends cdac1_nor
 
 * bottom plate to vrefp when hi, to vrefn when not, to the input bus while sampling
-.subckt cdac1_drv bot in gate hi smp smpb vrefp vrefn vdd vss wp=1u wn=0.5u ws=0.5u
-Xnand hi smpb pg vdd vss cdac1_nand
-Xnor hi smp ng vdd vss cdac1_nor
-XP bot pg vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; sized per bit, see the instances
-XN bot ng vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; sized per bit, see the instances
+* The enable devices sit next to the bottom plate and the data devices next to the references, so
+* no gate is needed per bit.
+.subckt cdac1_drv bot in gate hi hib smp smpb vrefp vrefn vdd vss wp=1u wn=0.5u ws=0.5u
+XPD pm hib vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; stacked pair, sized per bit, see the instances
+XPE bot smp pm vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; stacked pair, sized per bit, see the instances
+XND nm hib vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; stacked pair, sized per bit, see the instances
+XNE bot smpb nm vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; stacked pair, sized per bit, see the instances
 XS bot gate in vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} ; boosted gate, VGS near VDD
 Cw bot vss 2f ; wire estimate, bottom-plate strap
 .ends cdac1_drv
@@ -33,38 +28,42 @@ Cw bot vss 2f ; wire estimate, bottom-plate strap
 .subckt cdac1 in_p in_n gp gn xp xn outp outn d4 d3 d2 d1 d0 smp smpe rst vrefp vrefn vcm vdd vss
 
 * Input buffers
-Xbd4 d4 d4b vdd vss cdac1_inv
-Xtd4 d4b d4t vdd vss cdac1_inv
-Xbd3 d3 d3b vdd vss cdac1_inv
-Xtd3 d3b d3t vdd vss cdac1_inv
+* The MSB pair drives 24 um of driver gates on each polarity, about 40 fF, so its buffers are four
+* units (tpd near 60 ps at tt, table inv_delay_tt at 10 fF a unit).
+Xbd4 d4 d4b vdd vss cdac1_inv wp=4u wn=2u
+Xtd4 d4b d4t vdd vss cdac1_inv wp=4u wn=2u
+Xbd3 d3 d3b vdd vss cdac1_inv wp=2u wn=1u
+Xtd3 d3b d3t vdd vss cdac1_inv wp=2u wn=1u
 Xbd2 d2 d2b vdd vss cdac1_inv
 Xtd2 d2b d2t vdd vss cdac1_inv
 Xbd1 d1 d1b vdd vss cdac1_inv
 Xtd1 d1b d1t vdd vss cdac1_inv
 Xbd0 d0 d0b vdd vss cdac1_inv
 Xtd0 d0b d0t vdd vss cdac1_inv
-Xbsmp smp smpb vdd vss cdac1_inv
-Xtsmp smpb smpt vdd vss cdac1_inv
+* smpt drives 64 um of enable PMOS and smpb 32 um of enable NMOS over both sides
+Xbsmp smp smpb vdd vss cdac1_inv wp=8u wn=4u
+Xtsmp smpb smpt vdd vss cdac1_inv wp=16u wn=8u
 Xbsmpe smpe smpeb vdd vss cdac1_inv
 Xtsmpe smpeb smpet vdd vss cdac1_inv
 Xbrst rst rstb vdd vss cdac1_inv
 Xtrst rstb rstt vdd vss cdac1_inv
 
 * Bit drivers, p side follows the code
-* Driver widths scale with the capacitor: the MSB gives tau of about 0.3 kohm x 0.25 pF (series
-* top-plate load) = 75 ps at ss_cold, tables ron_nmos_ss_cold (VGS 0.9) and ron_pmos_ss_cold (VGS 0.9).
-Xp4 bp4 in_p gp d4t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=4u
-Xp3 bp3 in_p gp d3t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=2u
-Xp2 bp2 in_p gp d2t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=1u
-Xp1 bp1 in_p gp d1t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
-Xp0 bp0 in_p gp d0t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
+* Driver widths scale with the capacitor. Each stacked pair is twice the width of a single device,
+* so the MSB gives tau of about 0.3 kohm x 0.25 pF (series top-plate load) = 75 ps at ss_cold,
+* tables ron_nmos_ss_cold (VGS 0.9) and ron_pmos_ss_cold (VGS 0.9).
+Xp4 bp4 in_p gp d4t d4b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=16u wn=8u ws=4u
+Xp3 bp3 in_p gp d3t d3b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=2u
+Xp2 bp2 in_p gp d2t d2b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=1u
+Xp1 bp1 in_p gp d1t d1b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=0.5u
+Xp0 bp0 in_p gp d0t d0b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=0.5u
 
 * Bit drivers, n side complementary
-Xn4 bn4 in_n gn d4b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=4u
-Xn3 bn3 in_n gn d3b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=2u
-Xn2 bn2 in_n gn d2b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=1u
-Xn1 bn1 in_n gn d1b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
-Xn0 bn0 in_n gn d0b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=1u wn=0.5u ws=0.5u
+Xn4 bn4 in_n gn d4b d4t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=16u wn=8u ws=4u
+Xn3 bn3 in_n gn d3b d3t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=2u
+Xn2 bn2 in_n gn d2b d2t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=1u
+Xn1 bn1 in_n gn d1b d1t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=0.5u
+Xn0 bn0 in_n gn d0b d0t smpt smpb vrefp vrefn vdd vss cdac1_drv wp=2u wn=1u ws=0.5u
 
 * Half-step dummy
 * It is held complementary during the SAR and parked at VCM from the end of reset until the input
@@ -104,12 +103,14 @@ XCFP xp outp cap_cmim w=6.325u l=6.325u ; 2 Cu
 XCFN xn outn cap_cmim w=6.325u l=6.325u ; 2 Cu
 
 * Top-plate switches to VCM
-* Transmission gates at mid-rail: 12 kohm um at ss_cold (tables ron_nmos/ron_pmos, VGS 0.57), so
-* 8 um each gives 1.5 kohm and tau 1.5 ns on 1 pF, settled within the 25 ns of tracking.
-XTPN xp smpet vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
-XTPP xp smpeb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
-XTNN xn smpet vcm vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
-XTNP xn smpeb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; see above
+* Transmission gates at mid-rail. L = 0.3 um lowers Vth by about 0.1 V against minimum length
+* (table gmid_nmos), so the gates still conduct at ss_cold. 5 um each settles the top plate within
+* the 25 ns of tracking; wider gates inject enough charge to move the ring amplifier's output
+* common mode by over 20 mV at fs_cold (ramp_step bench).
+XTPN xp smpet vcm vss sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
+XTPP xp smpeb vcm vdd sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
+XTNN xn smpet vcm vss sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
+XTNP xn smpeb vcm vdd sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
 
 * Wire loads
 Cwxp xp vss 15f ; wire estimate, top-plate bus over the array

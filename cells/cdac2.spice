@@ -5,22 +5,15 @@ XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2
 XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum useful width
 .ends cdac2_inv
 
-.subckt cdac2_nand a b y vdd vss
-XPA y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
-XPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
-XNA y a mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
-XNB mid b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; two in series, twice the inverter width
-.ends cdac2_nand
-
 * bottom plate to the residue while tracking, else to vrefp when hi is high and vrefn when low
-* The sampling switch is a transmission gate because the residue sits near mid-rail.
-.subckt cdac2_drv bot in hi hold holdb vrefp vrefn vdd vss wp=1u wn=0.5u ws=1u
-Xpu hi hold pg vdd vss cdac2_nand
-Xpd hib hold ngb vdd vss cdac2_nand
-Xhib hi hib vdd vss cdac2_inv
-Xng ngb ng vdd vss cdac2_inv
-XP bot pg vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; sized per bit, see the instances
-XN bot ng vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; sized per bit, see the instances
+* The enable devices sit next to the bottom plate and the data devices next to the references, so
+* no gate is needed per bit. The sampling switch is a transmission gate because the residue sits
+* near mid-rail.
+.subckt cdac2_drv bot in hi hib hold holdb vrefp vrefn vdd vss wp=2u wn=1u ws=1u
+XPD pm hib vrefp vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; stacked pair, twice the width of a single driver
+XPE bot holdb pm vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; stacked pair, twice the width of a single driver
+XND nm hib vrefn vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; stacked pair, twice the width of a single driver
+XNE bot hold nm vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; stacked pair, twice the width of a single driver
 XSN bot holdb in vss sg13_lv_nmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} ; sized per bit, see the instances
 XSP bot hold in vdd sg13_lv_pmos w={ws} l=0.13u as={ws*0.34u} ad={ws*0.34u} ps={2*(ws+0.34u)} pd={2*(ws+0.34u)} ; sized per bit, see the instances
 Cw bot vss 1f ; wire estimate, bottom-plate strap
@@ -54,20 +47,20 @@ Xh3 holdb hold vdd vss cdac2_inv
 * so the comparator's input capacitance attenuates residue and DAC alike and the stage gain stays
 * exact. MSB tau is 0.6 kohm x 0.1 pF at ss_cold (tables ron_nmos_ss_cold and ron_pmos_ss_cold at
 * VGS 0.9); the sampling gates give 3 kohm at mid-rail (12 kohm um, VGS 0.57).
-Xp5 bp5 inp d5t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=4u
-Xp4 bp4 inp d4t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=2u
-Xp3 bp3 inp d3t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=1u
-Xp2 bp2 inp d2t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xp1 bp1 inp d1t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xp0 bp0 inp d0t hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xpd bpd inp low hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xn5 bn5 inn d5b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=4u
-Xn4 bn4 inn d4b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=2u
-Xn3 bn3 inn d3b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=1u
-Xn2 bn2 inn d2b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xn1 bn1 inn d1b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xn0 bn0 inn d0b hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
-Xnd bnd inn high hold holdb vrefp vrefn vdd vss cdac2_drv wp=1u wn=0.5u ws=0.5u
+Xp5 bp5 inp d5t d5b hold holdb vrefp vrefn vdd vss cdac2_drv wp=4u wn=2u ws=4u
+Xp4 bp4 inp d4t d4b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=2u
+Xp3 bp3 inp d3t d3b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=1u
+Xp2 bp2 inp d2t d2b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xp1 bp1 inp d1t d1b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xp0 bp0 inp d0t d0b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xpd bpd inp low high hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xn5 bn5 inn d5b d5t hold holdb vrefp vrefn vdd vss cdac2_drv wp=4u wn=2u ws=4u
+Xn4 bn4 inn d4b d4t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=2u
+Xn3 bn3 inn d3b d3t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=1u
+Xn2 bn2 inn d2b d2t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xn1 bn1 inn d1b d1t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xn0 bn0 inn d0b d0t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
+Xnd bnd inn high low hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
 
 * Dummy unit, a bit that is never set
 Xlow vdd low vdd vss cdac2_inv

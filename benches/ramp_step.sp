@@ -1,0 +1,204 @@
+* Ring-amplifier residue steps
+
+* Pick the dead-zone trim by corner (tt, ss_hot, ss_cold, ff_hot, fs_cold)
+.param vc={vdd/2}
+.param trim_code={corner_id==0 ? 1 : corner_id==1 ? 0 : corner_id==2 ? 1 : corner_id==3 ? 2 : 2}
+.param trim2_level={vdd*floor(trim_code/4)}
+.param trim1_level={vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+.param trim0_level={vdd*(trim_code-2*floor(trim_code/2))}
+.csparam trim_code={trim_code}
+
+* Supply the core apart from the bench switches
+Vddc vddc 0 {vdd}
+Vddb vddb 0 {vdd}
+
+* Drive the common mode
+Vcm vcm_source 0 {vc}
+Rcm vcm_source vcm 50
+
+* Device under test
+XDUT inp inn outp outn vcm az rst amp en trim2 trim1 trim0 vddc 0 ramp_core
+
+* Hold enable and trim
+Ven en_source 0 {vdd}
+Ren en_source en 100
+Vtrim2 trim2_source 0 {trim2_level}
+Rtrim2 trim2_source trim2 100
+Vtrim1 trim1_source 0 {trim1_level}
+Rtrim1 trim1_source trim1 100
+Vtrim0 trim0_source 0 {trim0_level}
+Rtrim0 trim0_source trim0 100
+
+* Drive the phases, conversion k tracks from 50k ns and the last amplification is held 100 ns
+Vaz az_source 0 PWL(
++ 0n {vdd} 15n {vdd} 15.05n 0 50n 0 50.05n {vdd} 65n {vdd}
++ 65.05n 0 100n 0 100.05n {vdd} 115n {vdd} 115.05n 0 150n 0
++ 150.05n {vdd} 165n {vdd} 165.05n 0 200n 0 200.05n {vdd} 215n {vdd}
++ 215.05n 0 250n 0 250.05n {vdd} 265n {vdd} 265.05n 0)
+Raz az_source az 100
+Rsmpe az_source smpe 100
+Vsmpeb smpe_bar_source 0 PWL(
++ 0n 0 15n 0 15.05n {vdd} 50n {vdd} 50.05n 0 65n 0
++ 65.05n {vdd} 100n {vdd} 100.05n 0 115n 0 115.05n {vdd} 150n {vdd}
++ 150.05n 0 165n 0 165.05n {vdd} 200n {vdd} 200.05n 0 215n 0
++ 215.05n {vdd} 250n {vdd} 250.05n 0 265n 0 265.05n {vdd})
+Rsmpeb smpe_bar_source smpe_bar 100
+Vrst rst_source 0 PWL(
++ 0n {vdd} 30n {vdd} 30.05n 0 50n 0 50.05n {vdd} 80n {vdd}
++ 80.05n 0 100n 0 100.05n {vdd} 130n {vdd} 130.05n 0 150n 0
++ 150.05n {vdd} 180n {vdd} 180.05n 0 200n 0 200.05n {vdd} 230n {vdd}
++ 230.05n 0 250n 0 250.05n {vdd} 280n {vdd} 280.05n 0)
+Rrst rst_source rst 100
+Vamp amp_source 0 PWL(
++ 0n 0 30n 0 30.05n {vdd} 47.5n {vdd} 47.55n 0 80n 0
++ 80.05n {vdd} 97.5n {vdd} 97.55n 0 130n 0 130.05n {vdd} 147.5n {vdd}
++ 147.55n 0 180n 0 180.05n {vdd} 197.5n {vdd} 197.55n 0 230n 0
++ 230.05n {vdd} 247.5n {vdd} 247.55n 0 280n 0 280.05n {vdd} 380n {vdd}
++ 380.05n 0)
+Ramp amp_source amp 100
+Vsmp2 smp2_source 0 PWL(
++ 0n 0 17.5n 0 17.55n {vdd} 47.5n {vdd} 47.55n 0 67.5n 0
++ 67.55n {vdd} 97.5n {vdd} 97.55n 0 117.5n 0 117.55n {vdd} 147.5n {vdd}
++ 147.55n 0 167.5n 0 167.55n {vdd} 197.5n {vdd} 197.55n 0 217.5n 0
++ 217.55n {vdd} 247.5n {vdd} 247.55n 0 267.5n 0 267.55n {vdd} 380n {vdd}
++ 380.05n 0)
+Rsmp2 smp2_source smp2 100
+Vsmp2b smp2_bar_source 0 PWL(
++ 0n {vdd} 17.5n {vdd} 17.55n 0 47.5n 0 47.55n {vdd} 67.5n {vdd}
++ 67.55n 0 97.5n 0 97.55n {vdd} 117.5n {vdd} 117.55n 0 147.5n 0
++ 147.55n {vdd} 167.5n {vdd} 167.55n 0 197.5n 0 197.55n {vdd} 217.5n {vdd}
++ 217.55n 0 247.5n 0 247.55n {vdd} 267.5n {vdd} 267.55n 0 380n 0
++ 380.05n {vdd})
+Rsmp2b smp2_bar_source smp2_bar 100
+
+* Walk the stage-1 bottom plates through a SAR search
+* Residues are +0.75, -0.75, +0.375, 0 and -0.375 V, then +0.75 V held.
+Vbpp bpp_source 0 PWL(
++ 0n {vc+0.10546875} 17.5n {vc+0.10546875} 17.55n {vc+0} 20n {vc+0}
++ 20.05n {vc+0.1875} 22.5n {vc+0.1875} 22.55n {vc+0.09375} 25n {vc+0.09375}
++ 25.05n {vc+0.046875} 27.5n {vc+0.046875} 27.55n {vc+0.0703125} 30n {vc+0.0703125}
++ 30.05n {vc+0.08203125} 50n {vc+0.08203125} 50.05n {vc-0.10546875} 67.5n {vc-0.10546875}
++ 67.55n {vc+0} 70n {vc+0} 70.05n {vc-0.1875} 72.5n {vc-0.1875}
++ 72.55n {vc-0.09375} 75n {vc-0.09375} 75.05n {vc-0.046875} 77.5n {vc-0.046875}
++ 77.55n {vc-0.0703125} 80n {vc-0.0703125} 80.05n {vc-0.08203125} 100n {vc-0.08203125}
++ 100.05n {vc+0.2109375} 117.5n {vc+0.2109375} 117.55n {vc+0} 120n {vc+0}
++ 120.05n {vc+0.1875} 122.5n {vc+0.1875} 122.55n {vc+0.28125} 125n {vc+0.28125}
++ 125.05n {vc+0.234375} 127.5n {vc+0.234375} 127.55n {vc+0.2109375} 130n {vc+0.2109375}
++ 130.05n {vc+0.19921875} 150n {vc+0.19921875} 150.05n {vc-0.24609375} 167.5n {vc-0.24609375}
++ 167.55n {vc+0} 170n {vc+0} 170.05n {vc-0.1875} 172.5n {vc-0.1875}
++ 172.55n {vc-0.28125} 175n {vc-0.28125} 175.05n {vc-0.234375} 177.5n {vc-0.234375}
++ 177.55n {vc-0.2578125} 180n {vc-0.2578125} 180.05n {vc-0.24609375} 200n {vc-0.24609375}
++ 200.05n {vc-0.0234375} 217.5n {vc-0.0234375} 217.55n {vc+0} 220n {vc+0}
++ 220.05n {vc-0.1875} 222.5n {vc-0.1875} 222.55n {vc-0.09375} 225n {vc-0.09375}
++ 225.05n {vc-0.046875} 227.5n {vc-0.046875} 227.55n {vc-0.0234375} 230n {vc-0.0234375}
++ 230.05n {vc-0.01171875} 250n {vc-0.01171875} 250.05n {vc+0.10546875} 267.5n {vc+0.10546875}
++ 267.55n {vc+0} 270n {vc+0} 270.05n {vc+0.1875} 272.5n {vc+0.1875}
++ 272.55n {vc+0.09375} 275n {vc+0.09375} 275.05n {vc+0.046875} 277.5n {vc+0.046875}
++ 277.55n {vc+0.0703125} 280n {vc+0.0703125} 280.05n {vc+0.08203125})
+Rbpp bpp_source bpp 100
+Vbpn bpn_source 0 PWL(
++ 0n {vc-0.10546875} 17.5n {vc-0.10546875} 17.55n {vc+0} 20n {vc+0}
++ 20.05n {vc-0.1875} 22.5n {vc-0.1875} 22.55n {vc-0.09375} 25n {vc-0.09375}
++ 25.05n {vc-0.046875} 27.5n {vc-0.046875} 27.55n {vc-0.0703125} 30n {vc-0.0703125}
++ 30.05n {vc-0.08203125} 50n {vc-0.08203125} 50.05n {vc+0.10546875} 67.5n {vc+0.10546875}
++ 67.55n {vc+0} 70n {vc+0} 70.05n {vc+0.1875} 72.5n {vc+0.1875}
++ 72.55n {vc+0.09375} 75n {vc+0.09375} 75.05n {vc+0.046875} 77.5n {vc+0.046875}
++ 77.55n {vc+0.0703125} 80n {vc+0.0703125} 80.05n {vc+0.08203125} 100n {vc+0.08203125}
++ 100.05n {vc-0.2109375} 117.5n {vc-0.2109375} 117.55n {vc+0} 120n {vc+0}
++ 120.05n {vc-0.1875} 122.5n {vc-0.1875} 122.55n {vc-0.28125} 125n {vc-0.28125}
++ 125.05n {vc-0.234375} 127.5n {vc-0.234375} 127.55n {vc-0.2109375} 130n {vc-0.2109375}
++ 130.05n {vc-0.19921875} 150n {vc-0.19921875} 150.05n {vc+0.24609375} 167.5n {vc+0.24609375}
++ 167.55n {vc+0} 170n {vc+0} 170.05n {vc+0.1875} 172.5n {vc+0.1875}
++ 172.55n {vc+0.28125} 175n {vc+0.28125} 175.05n {vc+0.234375} 177.5n {vc+0.234375}
++ 177.55n {vc+0.2578125} 180n {vc+0.2578125} 180.05n {vc+0.24609375} 200n {vc+0.24609375}
++ 200.05n {vc+0.0234375} 217.5n {vc+0.0234375} 217.55n {vc+0} 220n {vc+0}
++ 220.05n {vc+0.1875} 222.5n {vc+0.1875} 222.55n {vc+0.09375} 225n {vc+0.09375}
++ 225.05n {vc+0.046875} 227.5n {vc+0.046875} 227.55n {vc+0.0234375} 230n {vc+0.0234375}
++ 230.05n {vc+0.01171875} 250n {vc+0.01171875} 250.05n {vc-0.10546875} 267.5n {vc-0.10546875}
++ 267.55n {vc+0} 270n {vc+0} 270.05n {vc-0.1875} 272.5n {vc-0.1875}
++ 272.55n {vc-0.09375} 275n {vc-0.09375} 275.05n {vc-0.046875} 277.5n {vc-0.046875}
++ 277.55n {vc-0.0703125} 280n {vc-0.0703125} 280.05n {vc-0.08203125})
+Rbpn bpn_source bpn 100
+
+* Load the input with the stage-1 array and comparator
+XCDP inp bpp cap_cmim w=4.47u l=4.47u m=32
+XCDN inn bpn cap_cmim w=4.47u l=4.47u m=32
+XCFP inp outp cap_cmim w=4.47u l=4.47u m=2
+XCFN inn outn cap_cmim w=4.47u l=4.47u m=2
+CCMPP inp 0 10f
+CCMPN inn 0 10f
+CWTP inp 0 20f ; wire estimate
+CWTN inn 0 20f ; wire estimate
+
+* Reset the top plates
+XSTNP inp smpe vcm 0 sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XSTPP inp smpe_bar vcm vddb sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XSTNN inn smpe vcm 0 sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XSTPN inn smpe_bar vcm vddb sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* Load the output with the stage-2 array
+XS2NP outp smp2 top2p 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2PP outp smp2_bar top2p vddb sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XS2NN outn smp2 top2n 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XS2PN outn smp2_bar top2n vddb sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XC2P top2p vcm cap_cmim w=14.6u l=14.6u
+XC2N top2n vcm cap_cmim w=14.6u l=14.6u
+CWOP outp 0 30f ; wire estimate
+CWON outn 0 30f ; wire estimate
+
+* Start the stage-2 top plates at VCM
+* They float while smp2 is open at time zero, so without this the operating point fails.
+.ic v(top2p)={vc} v(top2n)={vc}
+
+.control
+save outp outn vcm vddc#branch
+tran 20p 381n
+
+let vod = v(outp) - v(outn)
+let voc = (v(outp) + v(outn))/2 - v(vcm)
+let err = 0
+let ripple = 0
+let cmerr = 0
+let gain = vector(5)
+foreach k 0 1 2 3 4
+  echo "amplify phase $k"
+  let tsettle = $k*50e-9 + 45e-9
+  let tend = $k*50e-9 + 47.5e-9
+  meas tran vsettle find vod at=$&tsettle
+  meas tran vend find vod at=$&tend
+  meas tran vpp pp vod from=$&tsettle to=$&tend
+  meas tran cmend find voc at=$&tend
+  let err = max(err, abs(vsettle - vend))
+  let ripple = max(ripple, vpp)
+  let cmerr = max(cmerr, abs(cmend))
+  let gain[$k] = vend
+end
+meas tran holdpp pp vod from=330n to=380n
+meas tran cmhold find voc at=380n
+let cmerr = max(cmerr, abs(cmhold))
+meas tran iavg avg vddc#branch from=100n to=150n
+
+let err_mv = 1e3*err
+let ripple_mv = 1e3*ripple
+let hold_pp_mv = 1e3*holdpp
+let idd_ua = -1e6*iavg
+let cm_err_mv = 1e3*cmerr
+let gain_pos750_pct = 100*(gain[0]/0.75 - 1)
+let gain_neg750_pct = 100*(gain[1]/(-0.75) - 1)
+let gain_pos375_pct = 100*(gain[2]/0.375 - 1)
+let zero_err_mv = 1e3*gain[3]
+let gain_neg375_pct = 100*(gain[4]/(-0.375) - 1)
+echo "trim_code = $&trim_code"
+echo "err_mv = $&err_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "hold_pp_mv = $&hold_pp_mv"
+echo "idd_ua = $&idd_ua"
+echo "cm_err_mv = $&cm_err_mv"
+echo "gain_pos750_pct = $&gain_pos750_pct"
+echo "gain_neg750_pct = $&gain_neg750_pct"
+echo "gain_pos375_pct = $&gain_pos375_pct"
+echo "zero_err_mv = $&zero_err_mv"
+echo "gain_neg375_pct = $&gain_neg375_pct"
+.endc
+
+.end
