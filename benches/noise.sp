@@ -39,9 +39,11 @@ Xadc vinp vinn vrefp vrefn vcm high high high low low low low low
 + high high low high low high low low low low low low trim2 trim1 trim0 c1p c1n c2p c2n vdd 0 ringadc
 
 .control
-noise v(xadc.xramp.xhp.g1, xadc.xramp.xhn.g1) Vinps dec 20 1k 100G
+* Integrate from 1 MHz: slower noise is the same at the auto-zero and at the end of amplification,
+* some 30 ns later, so the auto-zero cancels it. onoise_total is already an rms voltage.
+noise v(xadc.xramp.xhp.g1, xadc.xramp.xhn.g1) Vinps dec 20 1meg 100G
 setplot noise2
-let vaz = sqrt(onoise_total)*1e6
+let vaz = onoise_total*1e6
 echo "az_noise_uv = $&vaz"
 .endc
 .end
