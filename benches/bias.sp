@@ -67,7 +67,9 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 .csparam tclk = {tclk}
 
 .control
-tran 50p 420n
+* Start from zero: the idle comparators' latches leave the operating point without a unique
+* solution at the cold corners, and enable comes at 20 ns.
+tran 50p 420n uic
 let tfinal = ten + 400n
 let t100 = ten + 100n
 let t50 = ten + 50n

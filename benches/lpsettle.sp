@@ -72,7 +72,9 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 .csparam tclk = {tclk}
 
 .control
-tran 20p 250n
+* Start from zero: the idle comparators' latches leave the operating point without a unique
+* solution at the cold corners, and enable comes at 20 ns.
+tran 20p 250n uic
 let vres = v(xadc.outp) - v(xadc.outn)
 
 * first amplification after enable

@@ -97,7 +97,9 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 .csparam trimcode = {trim_code}
 
 .control
-tran 20p 480n
+* Start from zero: the idle comparators' latches leave the operating point without a unique
+* solution at the cold corners, and the first conversion starts at 100 ns.
+tran 20p 480n uic
 let vres = v(xadc.outp) - v(xadc.outn)
 let errmax = 0
 let ripmax = 0
