@@ -21,7 +21,7 @@ Vck ckb 0 pwl(
 + 0 0 2.475n 0 2.525n {vdd} 3.725n {vdd} 3.775n 0
 + 4.975n 0 5.025n {vdd} 6.225n {vdd} 6.275n 0
 + 17.475n 0 17.525n {vdd} 18.725n {vdd} 18.775n 0)
-Rck ckb clk 100
+Rck ckb clk 500 ; sequencer output driver
 
 * device under test
 Xdut inp inn clk outp outn vddc vss strongarm
@@ -78,8 +78,19 @@ echo "cmp: decisions at 0.5 mV"
 alterparam hist=-1
 alterparam vtest=$&up
 reset
+save v(clk) v(inp) v(inn) v(srcp) v(srcn) v(outp) v(outn) i(vddc) v(xdut.latn) @n.xdut.xinp.nsg13_lv_nmos[gm]
 tran 5p 20n
 meas tran tc1 when v(clk)=0.5*vdd_c rise=1 from=17n
+
+* estimate the input noise of the pair from its gm integrated until the latch nodes reach VDD/2
+* The estimate is 4kT/(integral of gm dt) with a noise factor of 1, and it leaves out the latch.
+meas tran tl1 when v(xdut.latn)=0.5*vdd_c fall=1 from=17n
+let gmpair = @n.xdut.xinp.nsg13_lv_nmos[gm]
+meas tran gmint integ gmpair from=$&tc1 to=$&tl1
+let kelvin = @rck[temp] + 273.15
+let noise = 1e6*sqrt(4*1.380649e-23*kelvin/gmint)
+set noise1 = "$&noise"
+
 meas tran tp1 when v(outp)=0.5*vdd_c rise=1 from=17n
 meas tran tn1 when v(outn)=0.5*vdd_c fall=1 from=17n
 let kickp = v(inp)-v(srcp)
@@ -122,6 +133,8 @@ echo "tdec_ps = $&tdec_ps"
 echo "kick_mv = $&kick_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
 echo "energy_fj = $&energy_fj"
+let noise_estimate_uv = $noise1
+echo "noise_estimate_uv = $&noise_estimate_uv"
 .endc
 
 .end

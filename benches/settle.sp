@@ -8,7 +8,7 @@ Residue settling of the interstage loop
 
 .param tclk = 2.5n
 .param tedge = 50p
-.param tfirst = 100n
+.param tfirst = 60n
 .param tconv = {20*tclk}
 .param vcm = {vdd/2}
 
@@ -98,8 +98,8 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 
 .control
 * Start from zero: the idle comparators' latches leave the operating point without a unique
-* solution at the cold corners, and the first conversion starts at 100 ns.
-tran 20p 480n uic
+* solution at the cold corners, and the first conversion starts at 60 ns.
+tran 50p 440n uic
 let vres = v(xadc.outp) - v(xadc.outn)
 let errmax = 0
 let ripmax = 0

@@ -2,51 +2,54 @@
 
 .subckt strongarm inp inn clk outp outn vdd vss
 
-* clock buffer
-Xck1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; first stage, one gate load on the pin, table inv_delay_ss_cold
-Xck1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2:1 for equal edges, table inv_delay_tt
-Xck2n clki clkb vss vss sg13_lv_nmos w=4u ng=2 l=0.13u ad=0.68p as=1.36p pd=4.68u ps=9.36u ; drives the tail and four precharge gates, about 40 fF, table inv_delay_ss_cold
-Xck2p clki clkb vdd vdd sg13_lv_pmos w=8u ng=2 l=0.13u ad=1.36p as=2.72p pd=8.68u ps=17.36u ; 2:1 for equal edges, table inv_delay_tt
+* Switch the tail
+* The pin drives the tail and the five reset gates directly (about 25 fF), because a clock buffer
+* would add two gate delays to every decision. The sequencer's 500 ohm driver charges it in 15 ps.
+Xtail tail clk vss vss sg13_lv_nmos w=12u ng=4 l=0.13u ad=2.04p as=3.06p pd=13.36u ps=20.04u ; 65 ohm at ss_cold, well below the pair, table ron_nmos_ss_cold
 
-* tail
-Xtail tail clki vss vss sg13_lv_nmos w=12u ng=4 l=0.13u ad=2.04p as=3.06p pd=13.36u ps=20.04u ; triode switch, minimum L for speed, table gmid_nmos
+* Integrate on the pair drains
+Xinp dp inp tail vss sg13_lv_nmos w=64u ng=8 l=0.25u ad=10.88p as=13.6p pd=66.72u ps=83.4u ; WL 16 um2 for 1.4 mV sigma of threshold difference, L=0.25u keeps the triode resistance that turns regeneration current into differential kick low, Vth 0.38 to 0.33 V between the L=0.2u and 0.3u rows of table gmid_nmos
+Xinn dn inn tail vss sg13_lv_nmos w=64u ng=8 l=0.25u ad=10.88p as=13.6p pd=66.72u ps=83.4u ; matched to Xinp
 
-* input pair
-Xinp dp inp tail vss sg13_lv_nmos w=40u ng=8 l=0.5u ad=6.8p as=8.5p pd=42.72u ps=53.4u ; WL 20 um2 for 1.2 mV sigma on the pair, long L keeps the length spread small, Vth 0.29 V at L=0.5u, table gmid_nmos
-Xinn dn inn tail vss sg13_lv_nmos w=40u ng=8 l=0.5u ad=6.8p as=8.5p pd=42.72u ps=53.4u ; matched to Xinp
+* Regenerate
+Xlnp latn latp dp vss sg13_lv_nmos w=10u ng=2 l=0.3u ad=1.7p as=3.4p pd=10.68u ps=21.36u ; WL 3 um2, its offset reaches the input divided by about 3.7, gm/ID 9.6 at VGS 0.5 V, table gmid_nmos
+Xlnn latp latn dn vss sg13_lv_nmos w=10u ng=2 l=0.3u ad=1.7p as=3.4p pd=10.68u ps=21.36u ; matched to Xlnp
+Xlpp latn latp vdd vdd sg13_lv_pmos w=3u ng=2 l=0.2u ad=0.51p as=1.02p pd=3.68u ps=7.36u ; weak, so little crowbar current reaches the winning pair drain, offset reaches the input divided by about 25, gm/ID 6.2 at VSG 0.7 V, table gmid_pmos
+Xlpn latp latn vdd vdd sg13_lv_pmos w=3u ng=2 l=0.2u ad=0.51p as=1.02p pd=3.68u ps=7.36u ; matched to Xlpp
 
-* cross-coupled latch
-Xlnp latn latp dp vss sg13_lv_nmos w=8u ng=2 l=0.4u ad=1.36p as=2.72p pd=8.68u ps=17.36u ; WL 3.2 um2, its offset reaches the input divided by about 3, table gmid_nmos
-Xlnn latp latn dn vss sg13_lv_nmos w=8u ng=2 l=0.4u ad=1.36p as=2.72p pd=8.68u ps=17.36u ; matched to Xlnp
-Xlpp latn latp vdd vdd sg13_lv_pmos w=4u ng=2 l=0.2u ad=0.68p as=1.36p pd=4.68u ps=9.36u ; its offset reaches the input divided by about 40, so L=0.2u is enough, table gmid_pmos
-Xlpn latp latn vdd vdd sg13_lv_pmos w=4u ng=2 l=0.2u ad=0.68p as=1.36p pd=4.68u ps=9.36u ; matched to Xlpp
+* Reset both sides
+Xpln latn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2.3 kohm, resets about 30 fF in 0.35 ns of the 1.25 ns reset, table ron_pmos_ss_cold
+Xplp latp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as Xpln
+Xpdp dp clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as Xpln, the winning latch node also recharges its drain through Xlnp
+Xpdn dn clk vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as Xpdp
+Xeqd dp clk dn vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 1.2 kohm, ties the drains together while the pair leaves triode, table ron_pmos_ss_cold
 
-* precharge
-Xpln latn clki vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; resets 15 fF well inside 1.25 ns, table gmid_pmos
-Xplp latp clki vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as Xpln
-Xpdp dp clki vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; resets the pair drains, table gmid_pmos
-Xpdn dn clki vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; as Xpdp
+* Detect the decision
+Xiln sn latn vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; 3.3:1 NMOS-heavy, trip point 0.5 V at every corner, table gmid_nmos
+Xilp sn latn vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; weak pull-up for the low trip point, table gmid_pmos
+Xirn rn latp vss vss sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u ; mirror of Xiln
+Xirp rn latp vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u ; mirror of Xilp
 
-* latch node inverters
-Xiln sn latn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; low trip point so the common-mode dip of both latch nodes never sets both sides, table gmid_nmos
-Xilp sn latn vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; 2:1 NMOS-heavy for a low trip point, table gmid_pmos
-Xirn rn latp vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror of Xiln
-Xirp rn latp vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xilp
-
-* set-reset latch
-Xsb1n qb sn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; NOR pull-down, table inv_delay_tt
-Xsb2n qb q vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; NOR pull-down
-Xsb1p qb sn sbp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; set input next to the output, series pair
-Xsb2p sbp q vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; series pair of the NOR
-Xsq1n q rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xsb1n
+* Hold the decision
+Xsb1n qb sn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; set pull-down on the critical path, about 10 fF load, table inv_delay_ss_cold
+Xsb2n qb q vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hold only
+Xsb1p qb sn sbp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hold only, small to keep the load on sn low
+Xsb2p sbp q vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; hold only
+Xsq1n q rn vss vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror of Xsb1n
 Xsq2n q qb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xsb2n
-Xsq1p q rn sqp vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror of Xsb1p
-Xsq2p sqp qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror of Xsb2p
+Xsq1p q rn sqp vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xsb1p
+Xsq2p sqp qb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xsb2p
 
-* output buffers
-Xbpn outp qb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a bridge input and a short wire, table inv_delay_ss_cold
-Xbpp outp qb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; 2:1 for equal edges, table inv_delay_tt
-Xbnn outn q vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xbpn
-Xbnp outn q vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u ; mirror of Xbpp
+* Drive the outputs
+* Each output gate also takes the detector of its own side, so the falling output switches one gate
+* after the detector and the rising one two, without waiting for the slow edge of the latch.
+Xbp1n outp qb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; drives a bridge input and a short wire, table inv_delay_ss_cold
+Xbp2n outp rn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; as Xbp1n
+Xbp1p outp qb bpm vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; series pair at twice the 2:1 inverter width, table inv_delay_tt
+Xbp2p bpm rn vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; as Xbp1p
+Xbn1n outn q vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xbp1n
+Xbn2n outn sn vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; mirror of Xbp2n
+Xbn1p outn q bnm vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; mirror of Xbp1p
+Xbn2p bnm sn vdd vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u ; mirror of Xbp2p
 
 .ends strongarm

@@ -4,12 +4,10 @@ import re
 import subprocess
 from pathlib import Path
 
+from benches.seq import BENCH, SECTIONS, SEQUENCER, SUMMARY, output_ports, reset_test
+
 ROOT = Path(__file__).resolve().parents[1]
-SEQUENCER = ROOT / "rtl" / "ringadc_seq.sv"
 WRAPPER = ROOT / "rtl" / "ringadc_cosim.sv"
-BENCH = ROOT / "tests" / "cases" / "seq" / "tb_ringadc_seq.sv"
-SECTIONS = ["reset", "codes", "overlap", "cal", "lp", "reset mid-conversion"]
-SUMMARY = re.compile(r"^seq_rtl: (\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
 def run_logged(command, cwd, timeout=120):
@@ -60,3 +58,21 @@ def test_bench_catches_added_overlap(tmp_path):
     passed, failed, output = run_bench(wrong, tmp_path)
     assert failed > 0
     assert re.search(r"^codes: \d+ passed, [1-9]\d* failed$", output, re.MULTILINE)
+
+
+def test_reset_test_counts_every_output():
+    assert sum(output_ports(SEQUENCER.read_text()).values()) == 43
+
+
+def test_no_unknown_output_after_reset(tmp_path):
+    assert reset_test(tmp_path) == 0
+
+
+def test_reset_test_catches_a_missing_reset(tmp_path):
+    # Drop the reset of code in a copy and expect unknown outputs
+    source = SEQUENCER.read_text()
+    reset_line = "      code           <= 10'd0;\n"
+    assert source.count(reset_line) == 1
+    wrong = tmp_path / "ringadc_seq.sv"
+    wrong.write_text(source.replace(reset_line, ""))
+    assert reset_test(tmp_path, wrong) > 0

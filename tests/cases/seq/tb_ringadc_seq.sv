@@ -101,6 +101,9 @@ module tb_ringadc_seq;
   bit  rec_cal [RECORDS];
   bit  got_valid [RECORDS];
   bit  got_done [RECORDS];
+  bit  rec_sweep [RECORDS];
+  bit  sweeping = 1'b0;
+  bit  seen [1024];
   int  rec_head = 0;
   int  rec_tail = 0;
 
@@ -176,6 +179,7 @@ module tb_ringadc_seq;
     rec_ideal[rec_tail % RECORDS] = clamp($rtoi($floor((held_input + FULL_SCALE / 2.0) / LSB)), 0, 1023);
     rec_valid[rec_tail % RECORDS] = !slow_changed && !(!slow && az_fall_edge - en_rise_edge < 40);
     got_done[rec_tail % RECORDS] = 1'b0;
+    rec_sweep[rec_tail % RECORDS] = sweeping;
     rec_tail++;
   endtask
 
@@ -191,6 +195,7 @@ module tb_ringadc_seq;
       check(valid == rec_valid[slot], $sformatf("valid %0d, expected %0d (input %f V)", valid, rec_valid[slot], rec_input[slot]));
       got_valid[slot] = valid;
       got_done[slot] = 1'b1;
+      if (rec_sweep[slot] && valid) seen[code] = 1'b1;
       rec_head++;
     end
   endtask
@@ -358,6 +363,15 @@ module tb_ringadc_seq;
     edge_volts = -FULL_SCALE / 2.0 + boundary * STEP1;
   endfunction
 
+  function automatic real code_volts(input int value);
+    code_volts = -FULL_SCALE / 2.0 + (value + 0.5) * LSB;
+  endfunction
+
+  // Stage-1 offsets from -20 to +20 mV, inside the 23.4 mV overlap
+  function automatic real offset_pattern(input int value);
+    offset_pattern = 0.001 * ((value * 37) % 41 - 20);
+  endfunction
+
   localparam logic [6:0] LP_PATTERN = 7'b1100110;
   localparam logic [5:0] RESET_PATTERN = 6'b100100;
 
@@ -473,13 +487,43 @@ module tb_ringadc_seq;
     check_pattern(6, {1'b0, RESET_PATTERN}, "valid pattern after a reset with lp high");
     report("reset mid-conversion");
 
+    // Sweep every code at 20 MS/s, first with ideal comparators, then with stage-1 offsets
+    sweeping = 1'b1;
+    for (int value = 0; value < 1024; value++) convert(code_volts(value), 0.0, 0, 0, 0, 0);
+    for (int value = 0; value < 1024; value++) convert(code_volts(value), offset_pattern(value), 0, 0, 0, 0);
+    drain();
+    sweeping = 1'b0;
+    check(rec_tail - rec_head == 1, "only the latest sample still in flight");
+    for (int value = 0; value < 1024; value++) check(seen[value], $sformatf("code %0d never appeared", value));
+    report("sweep");
+
+    // Sweep every eighth code at 5 MS/s
+    for (int value = 3; value < 1024; value += 8) convert(code_volts(value), offset_pattern(value), 0, 0, 1, 0);
+    convert(0.0, 0.0, 0, 0, 0, 0);
+    drain();
+    check(rec_tail - rec_head == 1, "only the latest sample still in flight");
+    report("sweep at 5 MS/s");
+
+    // Force every stage-1 word in cal mode
+    first_record = rec_tail;
+    for (int word = 0; word < 32; word++)
+      convert(edge_volts(word) + STEP1 / 2.0 + 0.002 * (word % 7 - 3), 0.0, 1, word, 0, 0);
+    convert(0.0, 0.0, 0, 0, 0, 0);
+    drain();
+    check(rec_tail - rec_head == 1, "only the latest sample still in flight");
+    for (int index = 0; index < 32; index++) begin
+      check(rec_cal[(first_record + index) % RECORDS], "calibration sample flagged as such");
+      check(rec_raw1[(first_record + index) % RECORDS] == index, "calibration word reaches raw1");
+    end
+    report("cal words");
+
     $display("seq_rtl: %0d passed, %0d failed", passed, failed);
     $finish;
   end
 
   // Stop a hung run
   initial begin
-    #100_000_000;
+    #1_000_000_000;
     $display("FAIL: timeout");
     $display("seq_rtl: %0d passed, %0d failed", passed, failed + 1);
     $finish;

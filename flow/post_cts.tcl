@@ -1,0 +1,9 @@
+# Repair after the clock tree
+
+# Read the constraints again with the tree in place
+set ::clock_tree_built 1
+read_sdc $::env(SEQ_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
