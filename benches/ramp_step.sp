@@ -125,8 +125,8 @@ XCDP inp bpp cap_cmim w=4.47u l=4.47u m=32
 XCDN inn bpn cap_cmim w=4.47u l=4.47u m=32
 XCFP inp outp cap_cmim w=4.47u l=4.47u m=2
 XCFN inn outn cap_cmim w=4.47u l=4.47u m=2
-CCMPP inp 0 10f
-CCMPN inn 0 10f
+CCMPP inp 0 200f ; comparator input pair
+CCMPN inn 0 200f ; comparator input pair
 CWTP inp 0 20f ; wire estimate
 CWTN inn 0 20f ; wire estimate
 
@@ -141,8 +141,8 @@ XS2NP outp smp2 top2p 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8
 XS2PP outp smp2_bar top2p vddb sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XS2NN outn smp2 top2n 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XS2PN outn smp2_bar top2n vddb sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XC2P top2p vcm cap_cmim w=14.6u l=14.6u
-XC2N top2n vcm cap_cmim w=14.6u l=14.6u
+XC2P top2p vcm cap_cmim w=15.3u l=15.3u
+XC2N top2n vcm cap_cmim w=15.3u l=15.3u
 CWOP outp 0 30f ; wire estimate
 CWON outn 0 30f ; wire estimate
 

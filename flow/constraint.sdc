@@ -19,13 +19,14 @@ set_load 0.01 [all_outputs]
 # A comparator fires when its clock rises, one gate after the falling edge of clk, and its
 # decision must be captured at the next rising edge. The input delay therefore counts from the
 # falling edge and holds the comparator clock's path out of this block plus the decision time
-# (0.9 ns at the slow corner, from the cmp bench). The flow repairs against the estimates below,
+# (0.65 ns, the cmp bench's 622 ps at ss_cold and 617 ps at ss_hot rounded up). The flow repairs
+# against the estimates below,
 # and flow/timing.tcl replaces them with the routed path before it reports.
 if {![info exists ::cmp_clock_out_max]} {
   set ::cmp_clock_out_max 0.45
   set ::cmp_clock_out_min 0.10
 }
-set cmp_decision_ns 0.9
+set cmp_decision_ns 0.65
 set_input_delay -clock clk -clock_fall -max [expr {$::cmp_clock_out_max + $cmp_decision_ns}] [get_ports {cmp1 cmp2}]
 set_input_delay -clock clk -clock_fall -min $::cmp_clock_out_min [get_ports {cmp1 cmp2}]
 

@@ -78,8 +78,8 @@ conversion starts on the first edge after the synchroniser releases.
 
 A comparator decision has half a clock period, from the falling edge that fires the comparator to
 the next rising edge. In that time the comparator clock must leave the sequencer, the comparator
-must decide, and the decision must reach the SAR registers. The decision is budgeted at 0.9 ns at
-the slow corner (`tdec_ps` of the cmp bench). Every output that drives the analog blocks changes at a rising
+must decide, and the decision must reach the SAR registers. The decision is budgeted at 0.65 ns,
+the cmp bench's worst `tdec_ps` (622 ps at ss_cold) rounded up. Every output that drives the analog blocks changes at a rising
 edge and must have settled before the next falling edge, where a comparator may fire.
 
 The constraints are in `flow/constraint.sdc`.
@@ -88,7 +88,7 @@ The constraints are in `flow/constraint.sdc`.
 |---|---|---|
 | Clock | 2.5 ns | 400 MHz |
 | Derate | 0.95 early, 1.05 late | Both corners |
-| cmp1, cmp2 input delay, max | comparator clock path + 0.9 ns after the falling edge | Decision time at the slow corner |
+| cmp1, cmp2 input delay, max | comparator clock path + 0.65 ns after the falling edge | Decision time at the slow corner |
 | cmp1, cmp2 input delay, min | comparator clock path after the falling edge | The decision time is taken as zero for hold |
 | lp, cal, cal_code input delay | 0.5 ns | Host registers |
 | rst_n | false path | Asynchronous, synchronised inside |
@@ -98,7 +98,7 @@ The constraints are in `flow/constraint.sdc`.
 
 The comparator clock path (from `clk` to `cmp1clk` or `cmp2clk`) depends on the layout. The flow
 repairs against an estimate of 0.45 ns, and `flow/timing.tcl` measures the routed path at each
-corner and sets the input delays from it before it reports. Note that the decision time of 0.9 ns
+corner and sets the input delays from it before it reports. Note that the decision time of 0.65 ns
 is used at the fast corner too, because no fast-corner figure is budgeted.
 
 ## Testbench
@@ -191,6 +191,9 @@ on a die of 184 um by 184 um. The comparator clock paths measured 0.44 ns (`cmp1
 
 The sequencer does not meet 400 MHz at the slow corner. The worst setup slack of each group of
 paths is:
+
+The slacks below come from a flow run with a 0.9 ns decision budget, before the comparator was
+made faster. With 0.65 ns every comparator path gains 0.25 ns, which still leaves them negative.
 
 | Paths at the slow corner | Worst setup slack (ns) |
 |---|---|
