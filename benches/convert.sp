@@ -40,7 +40,7 @@ Vcc0 cc0 0 0
 * operating point cannot solve.
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 tran 200p $&tstop uic
 
 * supply and reference power over the converted samples

@@ -181,7 +181,7 @@ Vlp lpp 0 0
 * operating point cannot solve.
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 tran 200p 1.53u uic
 wrdata dc16.txt v(done) v(valid) v(inps) v(inns) v(raw1_4) v(raw1_3) v(raw1_2) v(raw1_1) v(raw1_0) v(raw2_5) v(raw2_4) v(raw2_3) v(raw2_2) v(raw2_1) v(raw2_0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "conversions = 30"

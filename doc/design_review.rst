@@ -29,8 +29,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
        residue toward VCM or kicks it through Cf.
      - smp2 and amp fall on edge 18 alone. The reset, the bottom-plate return and en follow on edge
        19. The stage-1 dummy returns with the bottom plates, not on edge 18.
-     - ``convert`` at typical near Nyquist. ``tests/test_seq_rtl.py`` checks that nothing but amp
-       switches with smp2.
+     - ``convert`` at typical near Nyquist. The ``seq`` bench (``benches/seq.py``) and
+       ``tests/test_seq_rtl.py`` check the phase table edge by edge, amp and smp2 falling alone.
    * - R3
      - serious
      - References sized for the attenuated DAC give ±0.832 V full scale and overlap swing past the
@@ -41,7 +41,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - cdac2 keeps the previous residue through cycles 6 to 10 and shares it onto the output.
      - smp2 closes on edge 6 while the outputs are held at VCM, which resets cdac2's top plates.
-     - ``settle`` runs +0.75 V after -0.75 V with cdac2 switched as in the converter.
+     - ``settle`` runs +0.75 V after -0.75 V with cdac2 switched as in the converter. cdac2 now
+       samples on its bottom plates, and its top-plate switch still resets the array at edge 6.
    * - R5
      - serious
      - The auto-zero leaves kT/C on CC as a per-sample offset, 356 µV at 100 fF.
@@ -66,7 +67,9 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - d_cosim and bridge delays default to 1 ns, so every decision returns a bit late.
      - d_cosim delay 200 ps, adc_bridge 1 ps, dac_bridge edges 50 ps (``benches/converter.inc``).
-     - ``dc16`` and ``convert``. The bench of one SAR bit's timing margin is not built yet.
+     - ``dc16`` and ``convert``. The ``flow`` bench times the comparator-to-register path with the
+       routed comparator clock and the decision time. A co-simulation with routed delays is not
+       built yet.
    * - R9
      - minor
      - The settle bench had no comparators and swept residues only to ±0.7 V.
@@ -114,8 +117,9 @@ that would show the case is not built, and the case stands in ``signoff/pending`
        setup, so a late decision passes every bench.
      - The comparator is sized for a decision well inside 1.0 ns at ss_cold. The flow must
        constrain the comparator loop with external delays.
-     - Partly: ``cmp`` prints the decision time at each corner. The flow and a timed
-       co-simulation are not built yet.
+     - ``cmp`` prints the decision time at each corner (622 ps at ss_cold). The ``flow`` bench sets
+       the comparator inputs' delay to the routed comparator clock path plus 0.65 ns and misses
+       setup at the slow corner, so ``flow_setup`` stands in ``signoff/pending``.
    * - S2
      - serious
      - At 5 MS/s the auto-zero opens 50 ns after enable while the bias row allows 100 ns, and after

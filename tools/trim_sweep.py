@@ -3,6 +3,7 @@
 import datetime
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -14,25 +15,30 @@ LIMITS = {"err_mv": 1.0, "ripple_mv": 0.5, "hold_pp_mv": 0.5}
 OUT = ROOT / "cal/dz_trim.sp"
 
 
-def sweep(corner, jobs):
-    """Run the settle bench at every code of one corner and return its figures by code."""
-    folder = ROOT / "build/trim" / corner
+def sweep(jobs):
+    """Run the settle bench at every code of every corner and return figures by corner and code."""
+    folder = ROOT / "build/trim"
     codes = ",".join(str(code) for code in CODES)
-    command = ["signoff", "sim", CONFIG, "settle", "--corner", corner, "--samples", "0",
+    command = ["signoff", "sim", CONFIG, "settle", "--corner", ",".join(CORNERS), "--samples", "0",
                "--at", f"trim_code={codes}", "-j", str(jobs), "--out", str(folder)]
-    print(f"{corner}: {' '.join(command[1:])}", flush=True)
+    shutil.rmtree(folder, ignore_errors=True)
+    print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=False)
-    figures = {}
-    for code in CODES:
-        log = folder / "spec/settle" / f"{corner}_trim_code_{code}.0" / "run.log"
-        values = {}
-        text = log.read_text() if log.exists() else ""
-        for name in LIMITS:
-            found = re.findall(rf"^{name} = (\S+)$", text, flags=re.MULTILINE)
-            values[name] = float(found[-1]) if found else float("inf")
-        figures[code] = values
-        print(f"{corner} code {code}: " + ", ".join(f"{k} {v:.3g}" for k, v in values.items()), flush=True)
-    return figures
+    table = {}
+    for corner in CORNERS:
+        table[corner] = {}
+        for code in CODES:
+            log = folder / "spec/settle" / f"{corner}_trim_code_{code}.0" / "run.log"
+            text = log.read_text() if log.exists() else ""
+            values = {}
+            for name in LIMITS:
+                found = re.findall(rf"^{name} = (\S+)$", text, flags=re.MULTILINE)
+                if not found:
+                    sys.exit(f"{log} holds no {name}: the sweep is incomplete and nothing was written")
+                values[name] = float(found[-1])
+            table[corner][code] = values
+            print(f"{corner} code {code}: " + ", ".join(f"{k} {v:.3g}" for k, v in values.items()), flush=True)
+    return table
 
 
 def score(values):
@@ -42,7 +48,7 @@ def score(values):
 
 def main():
     jobs = int(sys.argv[1]) if len(sys.argv) > 1 else 4
-    table = {corner: sweep(corner, jobs) for corner in CORNERS}
+    table = sweep(jobs)
 
     # Pick the code with the most margin at each corner
     chosen = {corner: min(CODES, key=lambda code: (score(table[corner][code]), code)) for corner in CORNERS}
