@@ -84,23 +84,78 @@ Cwdp bpd vss 2f ; wire estimate
 Cwdn bnd vss 2f ; wire estimate
 
 * Capacitor array, top plate on the summing node
-* Cu = 30 fF is 20 um2 at 1.5 fF/um2 and keeps the array mismatch near 0.2 LSB rms.
-XC4P xp bp4 cap_cmim w=17.89u l=17.89u ; 16 Cu
-XC3P xp bp3 cap_cmim w=12.65u l=12.65u ; 8 Cu
-XC2P xp bp2 cap_cmim w=8.944u l=8.944u ; 4 Cu
-XC1P xp bp1 cap_cmim w=6.325u l=6.325u ; 2 Cu
-XC0P xp bp0 cap_cmim w=4.472u l=4.472u ; 1 Cu
-XCDP xp bpd cap_cmim w=4.472u l=4.472u ; 1 Cu, half-step dummy
-XC4N xn bn4 cap_cmim w=17.89u l=17.89u ; 16 Cu
-XC3N xn bn3 cap_cmim w=12.65u l=12.65u ; 8 Cu
-XC2N xn bn2 cap_cmim w=8.944u l=8.944u ; 4 Cu
-XC1N xn bn1 cap_cmim w=6.325u l=6.325u ; 2 Cu
-XC0N xn bn0 cap_cmim w=4.472u l=4.472u ; 1 Cu
-XCDN xn bnd cap_cmim w=4.472u l=4.472u ; 1 Cu, half-step dummy
+* Every capacitor is built from separate 30 fF units (20 um2 at 1.5 fF/um2), because scaled
+* squares carry their perimeter capacitance out of ratio and each unit needs its own mismatch draw.
+XC4P0 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 1 of 16
+XC4P1 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 2 of 16
+XC4P2 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 3 of 16
+XC4P3 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 4 of 16
+XC4P4 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 5 of 16
+XC4P5 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 6 of 16
+XC4P6 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 7 of 16
+XC4P7 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 8 of 16
+XC4P8 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 9 of 16
+XC4P9 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 10 of 16
+XC4P10 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 11 of 16
+XC4P11 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 12 of 16
+XC4P12 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 13 of 16
+XC4P13 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 14 of 16
+XC4P14 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 15 of 16
+XC4P15 xp bp4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 16 of 16
+XC3P0 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 1 of 8
+XC3P1 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 2 of 8
+XC3P2 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 3 of 8
+XC3P3 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 4 of 8
+XC3P4 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 5 of 8
+XC3P5 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 6 of 8
+XC3P6 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 7 of 8
+XC3P7 xp bp3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 8 of 8
+XC2P0 xp bp2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 1 of 4
+XC2P1 xp bp2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 2 of 4
+XC2P2 xp bp2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 3 of 4
+XC2P3 xp bp2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 4 of 4
+XC1P0 xp bp1 cap_cmim w=4.472u l=4.472u ; bit 1, unit 1 of 2
+XC1P1 xp bp1 cap_cmim w=4.472u l=4.472u ; bit 1, unit 2 of 2
+XC0P0 xp bp0 cap_cmim w=4.472u l=4.472u ; bit 0, unit 1 of 1
+XCDP xp bpd cap_cmim w=4.472u l=4.472u ; half-step dummy unit
+XC4N0 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 1 of 16
+XC4N1 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 2 of 16
+XC4N2 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 3 of 16
+XC4N3 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 4 of 16
+XC4N4 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 5 of 16
+XC4N5 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 6 of 16
+XC4N6 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 7 of 16
+XC4N7 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 8 of 16
+XC4N8 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 9 of 16
+XC4N9 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 10 of 16
+XC4N10 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 11 of 16
+XC4N11 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 12 of 16
+XC4N12 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 13 of 16
+XC4N13 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 14 of 16
+XC4N14 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 15 of 16
+XC4N15 xn bn4 cap_cmim w=4.472u l=4.472u ; bit 4, unit 16 of 16
+XC3N0 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 1 of 8
+XC3N1 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 2 of 8
+XC3N2 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 3 of 8
+XC3N3 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 4 of 8
+XC3N4 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 5 of 8
+XC3N5 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 6 of 8
+XC3N6 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 7 of 8
+XC3N7 xn bn3 cap_cmim w=4.472u l=4.472u ; bit 3, unit 8 of 8
+XC2N0 xn bn2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 1 of 4
+XC2N1 xn bn2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 2 of 4
+XC2N2 xn bn2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 3 of 4
+XC2N3 xn bn2 cap_cmim w=4.472u l=4.472u ; bit 2, unit 4 of 4
+XC1N0 xn bn1 cap_cmim w=4.472u l=4.472u ; bit 1, unit 1 of 2
+XC1N1 xn bn1 cap_cmim w=4.472u l=4.472u ; bit 1, unit 2 of 2
+XC0N0 xn bn0 cap_cmim w=4.472u l=4.472u ; bit 0, unit 1 of 1
+XCDN xn bnd cap_cmim w=4.472u l=4.472u ; half-step dummy unit
 
 * Feedback capacitors, gain 32 Cu / 2 Cu
-XCFP xp outp cap_cmim w=6.325u l=6.325u ; 2 Cu
-XCFN xn outn cap_cmim w=6.325u l=6.325u ; 2 Cu
+XCFP0 xp outp cap_cmim w=4.472u l=4.472u ; feedback unit 1 of 2
+XCFP1 xp outp cap_cmim w=4.472u l=4.472u ; feedback unit 2 of 2
+XCFN0 xn outn cap_cmim w=4.472u l=4.472u ; feedback unit 1 of 2
+XCFN1 xn outn cap_cmim w=4.472u l=4.472u ; feedback unit 2 of 2
 
 * Top-plate switches to VCM
 * Transmission gates at mid-rail. L = 0.3 um lowers Vth by about 0.1 V against minimum length

@@ -67,21 +67,135 @@ Xlow vdd low vdd vss cdac2_inv
 Xhigh low high vdd vss cdac2_inv
 
 * Capacitor array, top plate on the comparator side
-* A 5 fF unit (3.33 um2) keeps the load on the ring amplifier near 0.35 pF per side; its mismatch
-* acts after the gain of 16.
-XC5P xp bp5 cap_cmim w=10.33u l=10.33u ; 32 units
-XC4P xp bp4 cap_cmim w=7.303u l=7.303u ; 16 units
-XC3P xp bp3 cap_cmim w=5.164u l=5.164u ; 8 units
-XC2P xp bp2 cap_cmim w=3.651u l=3.651u ; 4 units
-XC1P xp bp1 cap_cmim w=2.582u l=2.582u ; 2 units
-XC0P xp bp0 cap_cmim w=1.826u l=1.826u ; 1 unit
+* Separate 5 fF units (3.33 um2) keep every weight in ratio and the load on the ring amplifier
+* near 0.35 pF per side; their mismatch acts after the gain of 16.
+XC5P0 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 1 of 32
+XC5P1 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 2 of 32
+XC5P2 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 3 of 32
+XC5P3 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 4 of 32
+XC5P4 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 5 of 32
+XC5P5 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 6 of 32
+XC5P6 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 7 of 32
+XC5P7 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 8 of 32
+XC5P8 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 9 of 32
+XC5P9 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 10 of 32
+XC5P10 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 11 of 32
+XC5P11 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 12 of 32
+XC5P12 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 13 of 32
+XC5P13 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 14 of 32
+XC5P14 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 15 of 32
+XC5P15 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 16 of 32
+XC5P16 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 17 of 32
+XC5P17 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 18 of 32
+XC5P18 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 19 of 32
+XC5P19 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 20 of 32
+XC5P20 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 21 of 32
+XC5P21 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 22 of 32
+XC5P22 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 23 of 32
+XC5P23 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 24 of 32
+XC5P24 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 25 of 32
+XC5P25 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 26 of 32
+XC5P26 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 27 of 32
+XC5P27 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 28 of 32
+XC5P28 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 29 of 32
+XC5P29 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 30 of 32
+XC5P30 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 31 of 32
+XC5P31 xp bp5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 32 of 32
+XC4P0 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 1 of 16
+XC4P1 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 2 of 16
+XC4P2 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 3 of 16
+XC4P3 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 4 of 16
+XC4P4 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 5 of 16
+XC4P5 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 6 of 16
+XC4P6 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 7 of 16
+XC4P7 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 8 of 16
+XC4P8 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 9 of 16
+XC4P9 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 10 of 16
+XC4P10 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 11 of 16
+XC4P11 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 12 of 16
+XC4P12 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 13 of 16
+XC4P13 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 14 of 16
+XC4P14 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 15 of 16
+XC4P15 xp bp4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 16 of 16
+XC3P0 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 1 of 8
+XC3P1 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 2 of 8
+XC3P2 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 3 of 8
+XC3P3 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 4 of 8
+XC3P4 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 5 of 8
+XC3P5 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 6 of 8
+XC3P6 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 7 of 8
+XC3P7 xp bp3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 8 of 8
+XC2P0 xp bp2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 1 of 4
+XC2P1 xp bp2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 2 of 4
+XC2P2 xp bp2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 3 of 4
+XC2P3 xp bp2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 4 of 4
+XC1P0 xp bp1 cap_cmim w=1.826u l=1.826u ; bit 1, unit 1 of 2
+XC1P1 xp bp1 cap_cmim w=1.826u l=1.826u ; bit 1, unit 2 of 2
+XC0P0 xp bp0 cap_cmim w=1.826u l=1.826u ; bit 0, unit 1 of 1
 XCDP xp bpd cap_cmim w=1.826u l=1.826u ; dummy unit
-XC5N xn bn5 cap_cmim w=10.33u l=10.33u ; 32 units
-XC4N xn bn4 cap_cmim w=7.303u l=7.303u ; 16 units
-XC3N xn bn3 cap_cmim w=5.164u l=5.164u ; 8 units
-XC2N xn bn2 cap_cmim w=3.651u l=3.651u ; 4 units
-XC1N xn bn1 cap_cmim w=2.582u l=2.582u ; 2 units
-XC0N xn bn0 cap_cmim w=1.826u l=1.826u ; 1 unit
+XC5N0 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 1 of 32
+XC5N1 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 2 of 32
+XC5N2 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 3 of 32
+XC5N3 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 4 of 32
+XC5N4 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 5 of 32
+XC5N5 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 6 of 32
+XC5N6 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 7 of 32
+XC5N7 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 8 of 32
+XC5N8 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 9 of 32
+XC5N9 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 10 of 32
+XC5N10 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 11 of 32
+XC5N11 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 12 of 32
+XC5N12 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 13 of 32
+XC5N13 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 14 of 32
+XC5N14 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 15 of 32
+XC5N15 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 16 of 32
+XC5N16 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 17 of 32
+XC5N17 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 18 of 32
+XC5N18 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 19 of 32
+XC5N19 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 20 of 32
+XC5N20 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 21 of 32
+XC5N21 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 22 of 32
+XC5N22 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 23 of 32
+XC5N23 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 24 of 32
+XC5N24 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 25 of 32
+XC5N25 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 26 of 32
+XC5N26 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 27 of 32
+XC5N27 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 28 of 32
+XC5N28 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 29 of 32
+XC5N29 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 30 of 32
+XC5N30 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 31 of 32
+XC5N31 xn bn5 cap_cmim w=1.826u l=1.826u ; bit 5, unit 32 of 32
+XC4N0 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 1 of 16
+XC4N1 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 2 of 16
+XC4N2 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 3 of 16
+XC4N3 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 4 of 16
+XC4N4 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 5 of 16
+XC4N5 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 6 of 16
+XC4N6 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 7 of 16
+XC4N7 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 8 of 16
+XC4N8 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 9 of 16
+XC4N9 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 10 of 16
+XC4N10 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 11 of 16
+XC4N11 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 12 of 16
+XC4N12 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 13 of 16
+XC4N13 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 14 of 16
+XC4N14 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 15 of 16
+XC4N15 xn bn4 cap_cmim w=1.826u l=1.826u ; bit 4, unit 16 of 16
+XC3N0 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 1 of 8
+XC3N1 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 2 of 8
+XC3N2 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 3 of 8
+XC3N3 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 4 of 8
+XC3N4 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 5 of 8
+XC3N5 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 6 of 8
+XC3N6 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 7 of 8
+XC3N7 xn bn3 cap_cmim w=1.826u l=1.826u ; bit 3, unit 8 of 8
+XC2N0 xn bn2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 1 of 4
+XC2N1 xn bn2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 2 of 4
+XC2N2 xn bn2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 3 of 4
+XC2N3 xn bn2 cap_cmim w=1.826u l=1.826u ; bit 2, unit 4 of 4
+XC1N0 xn bn1 cap_cmim w=1.826u l=1.826u ; bit 1, unit 1 of 2
+XC1N1 xn bn1 cap_cmim w=1.826u l=1.826u ; bit 1, unit 2 of 2
+XC0N0 xn bn0 cap_cmim w=1.826u l=1.826u ; bit 0, unit 1 of 1
 XCDN xn bnd cap_cmim w=1.826u l=1.826u ; dummy unit
 
 * Top-plate switches to VCM, the sampling instant

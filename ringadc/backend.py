@@ -35,25 +35,25 @@ def fit_weight(pairs):
     return float(np.sum(step * (pairs[:, 1] - pairs[:, 3])) / np.sum(step * step))
 
 
-def _ordered(vin, codes):
+def _paired(vin, codes):
     vin = np.asarray(vin, dtype=float)
     codes = np.asarray(codes, dtype=float)
     if vin.shape != codes.shape or vin.size < 3:
         raise ValueError("linearity needs three inputs or more, each with its code")
-    order = np.argsort(vin)
-    return vin[order], codes[order]
+    return vin, codes
 
 
 def endpoint_errors(vin, codes):
-    """Code errors in LSB from the line through the lowest and highest input."""
-    vin, codes = _ordered(vin, codes)
-    slope = (codes[-1] - codes[0]) / (vin[-1] - vin[0])
-    return codes - (codes[0] + slope * (vin - vin[0]))
+    """Code errors in LSB from the line through the lowest and highest input, in input order."""
+    vin, codes = _paired(vin, codes)
+    low, high = np.argmin(vin), np.argmax(vin)
+    slope = (codes[high] - codes[low]) / (vin[high] - vin[low])
+    return codes - (codes[low] + slope * (vin - vin[low]))
 
 
 def bestfit_errors(vin, codes):
-    """Code errors in LSB from the least-squares line."""
-    vin, codes = _ordered(vin, codes)
+    """Code errors in LSB from the least-squares line, in input order."""
+    vin, codes = _paired(vin, codes)
     slope, offset = np.polyfit(vin, codes, 1)
     return codes - (slope * vin + offset)
 
@@ -82,5 +82,6 @@ def worst(errors):
 
 def gain_error_pct(vin, codes):
     """Full-scale gain error: endpoint slope against 1 code per LSB."""
-    vin, codes = _ordered(vin, codes)
-    return float(((codes[-1] - codes[0]) / (vin[-1] - vin[0]) * LSB - 1) * 100)
+    vin, codes = _paired(vin, codes)
+    low, high = np.argmin(vin), np.argmax(vin)
+    return float(((codes[high] - codes[low]) / (vin[high] - vin[low]) * LSB - 1) * 100)

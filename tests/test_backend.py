@@ -109,3 +109,15 @@ def test_aperture_delay_is_found_in_either_direction(delay):
     assert fitted == pytest.approx(delay, abs=20e-12)
     assert np.max(np.abs(errors)) < 1.0
     assert np.max(np.abs(bestfit_errors(level_at(instants), codes))) > 5
+
+
+def test_errors_come_back_in_input_order():
+    vin = np.array([0.3, -0.6, 0.6, 0.0, -0.3])
+    codes = vin / LSB + 511.5
+    codes[0] += 2.0
+    codes[3] -= 1.0
+    for errors in (endpoint_errors(vin, codes), bestfit_errors(vin, codes)):
+        assert np.argmax(errors) == 0
+        assert np.argmin(errors) == 3
+    reversed_errors = endpoint_errors(vin[::-1], codes[::-1])
+    assert np.argmax(reversed_errors) == 4
