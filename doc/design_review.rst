@@ -55,9 +55,10 @@ that would show the case is not built, and the case stands in ``signoff/pending`
        wide dead zone.
      - Acceptance on ripple, hold and mismatch with half the limit to spare, and ranking against a
        straight-line fit.
-     - Not covered yet: ``cal/dz_trim.sp`` holds a plain sweep of the eight codes. The 100 ns hold of
-       ``settle`` catches a slow limit cycle. ``tests/test_residue.py`` shows that the 2.5 ns window
-       sees only half of a 0.6 mV cycle.
+     - Not covered yet: ``cal/dz_trim.sp`` holds a plain sweep of the eight codes (``make trim``),
+       ranked on margin against all three settle limits, without mismatch seeds. The 100 ns hold of
+       ``settle`` catches a slow limit cycle, and ``tests/test_residue.py`` shows that the 2.5 ns
+       window sees only half of a 0.6 mV cycle.
    * - R7
      - minor
      - The input slews 42 mV/ns near Nyquist, so the clock edge is the wrong sampling instant.
@@ -79,7 +80,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - The planned benches cost about 280 CPU-minutes.
      - Five residues in ``settle``, 200 ps steps and loosened tolerances in whole-converter runs.
-     - ``.ci/run`` prints its elapsed time.
+     - ``.ci/run`` prints its elapsed and CPU time. The first clean-clone run took 24.5 minutes
+       and 173 CPU-minutes on 8 cores.
    * - R11
      - minor
      - Offset, noise, kickback and DAC settling use 22.5 of the 23.4 mV overlap.

@@ -26,9 +26,10 @@ RESULTS_TABLE
 
 ## Use
 
-You need the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy) and
-`signoff`, the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that every miss stands in `signoff/pending`.
+You need the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys and
+OpenROAD-flow-scripts for the sequencer's flow, Python 3 with NumPy and pytest) and `signoff`, the
+project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means that every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts.
 
 Build the sequencer model and run one whole conversion bench at typical (16 samples of a sine near
 Nyquist at 20 MS/s):
@@ -58,5 +59,6 @@ sweeps.
 | `ringadc/` | Residue extraction, weight fit, linearity and SNDR code |
 | `cal/dz_trim.sp` | Dead-zone trim code of each corner, written by `make trim` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Datasheet, block notes, design review and design-failure notes |
+| `flow/` | The sequencer's stock OpenROAD flow: configuration, constraints and timing script |
+| `doc/` | Datasheet, block notes, design review (`design_review.rst`) and design-failure notes (`failures/`) |
 | `tools/` | Generators of the sizing tables and the trim record |
