@@ -81,7 +81,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - The planned benches cost about 280 CPU-minutes.
      - Five residues in ``settle``, 200 ps steps and loosened tolerances in whole-converter runs.
      - ``.ci/run`` prints its elapsed and CPU time. The first clean-clone run took 24.5 minutes
-       and 173 CPU-minutes on 8 cores.
+       and 173 CPU-minutes on 8 cores, the last one 33 minutes and 226 CPU-minutes after the
+       arrays were rebuilt from unit capacitors. The overrun stands in ``signoff/pending``.
    * - R11
      - minor
      - Offset, noise, kickback and DAC settling use 22.5 of the 23.4 mV overlap.

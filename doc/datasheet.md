@@ -63,4 +63,34 @@ The `code` output uses the nominal weight 32, which the sine bench judges direct
 
 ## Results
 
-RESULTS_TABLE
+Figures from the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run signoff/ringadc.toml`,
+`build/signoff/ringadc/spec/table.md`), all on the schematic with estimated wire loads; the
+sequencer rows are logic and its flow. Its last line was `SIGNOFF OPEN`: every miss stands in
+`signoff/pending` with its reason, so nothing is signed off yet. Where names the worst corner.
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| `residue_settle` | at most 1 mV | 1.7501 mV | ss_cold | schematic | missed |
+| `residue_ripple` | at most 0.5 mV | 1.7155 mV | ss_cold | schematic | missed |
+| `ramp_stability` | at most 0.5 mV | 0.0015 mV | fs_cold | schematic | met |
+| `residue_settle_mismatch` | at most 1 mV | 2.1883 mV | tt sample 4 | schematic | missed |
+| `residue_ripple_mismatch` | at most 0.5 mV | 2.1607 mV | tt sample 4 | schematic | missed |
+| `bias_startup` | at most 1 % | 0.047773 % | ss_hot | schematic | met |
+| `cmfb_startup` | at most 20 mV | 75.213 mV | ss_hot | schematic | missed |
+| `dc_linearity` | at most 3 LSB | 4.2 LSB | ss_hot | schematic | missed |
+| `dc_linearity_mismatch` | at most 3 LSB | 0.7353 LSB | tt sample 3 | schematic | met |
+| `convert_typical` | at most 3 LSB | 2.7188 LSB | tt lp=0 | schematic | met |
+| `power_fast` | at most 1 mW | 0.53139 mW | tt lp=0 | schematic | met |
+| `power_lp` | at most 0.35 mW | 0.19255 mW | tt lp=1 | schematic | met (stretch) |
+| `noise_input` | at most 250 uV rms | 405 uV rms at tt (estimate) | - | schematic | not measured at fs_cold, whose operating point failed (stretch) |
+| `sndr_model` | at least 56 dB | none | - | model, not built | not measured |
+| `model_agreement` | at most 2 mV | none | - | model, not built | not measured |
+| `seq_bench` | at most 0  | 0 | tt | logic | met |
+| `seq_reset` | at most 0  | 0 | tt | logic | met |
+| `flow_setup` | at least 0 ns | -1.0701 ns | tt | logic | missed |
+| `flow_hold` | at least 0 ns | 0.1205 ns | tt | logic | met |
+| `flow_route` | at most 0  | 0 | tt | logic | met |
+| `bias_startup_lead` | at most 1 % | 0.11331 % | ss_cold | schematic | met |
+| `residue_settle_lp` | at most 1 mV | 1.4916 mV | ss_cold | schematic | missed |
+| `residue_lead_lp` | at most 1 mV | 1126.2 mV | ss_cold | schematic | missed |
+| `residue_ripple_lp` | at most 0.5 mV | 1.4735 mV | ss_cold | schematic | missed |
