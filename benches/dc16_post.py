@@ -13,7 +13,6 @@ from ringadc.waveform import read_wrdata  # noqa: E402
 
 TCONV = 50e-9
 PLANNED = 30
-LEAD = 2
 CAL = range(2, 14)
 DC = range(14, 30)
 

@@ -31,12 +31,13 @@ def main():
     kt = BOLTZMANN * kelvin
     total = SAMPLING + FEEDBACK + TOP_PARASITIC
     referral = total / SAMPLING
+    auto_zero = (figure(log, "az_noise_uv") * 1e-6 * referral) ** 2
 
     # Differential terms referred to the input, in V^2
     terms = {
         "sampling kT/C": 2 * kt / SAMPLING * referral,
-        "auto-zero on CC (.noise)": (figure(log, "az_noise_uv") * 1e-6 * referral) ** 2,
-        "amplification, taken equal to the auto-zero term": (figure(log, "az_noise_uv") * 1e-6 * referral) ** 2,
+        "auto-zero on CC (.noise)": auto_zero,
+        "amplification, taken equal to the auto-zero term": auto_zero,
         "stage-2 kT/C": 2 * kt / STAGE2 / GAIN ** 2,
         "stage-2 comparator, budget value, not simulated": (COMPARATOR2_BUDGET / GAIN) ** 2,
     }

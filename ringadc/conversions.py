@@ -1,6 +1,4 @@
 """Conversions read back from a whole-converter transient."""
-import numpy as np
-
 from .backend import combine
 from .waveform import WaveformError, crossings
 
@@ -51,7 +49,3 @@ def check_count(results, expected):
     """The run must publish exactly the planned number of results."""
     if len(results) != expected:
         raise WaveformError(f"{len(results)} results published, {expected} planned")
-
-
-def as_arrays(results, key):
-    return np.array([result[key] for result in results])
