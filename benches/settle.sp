@@ -51,7 +51,10 @@ Rinn inns vinn 50
 * Each phase is a five-pulse train in series with the held conversion's own pulse.
 .param tc5 = {tfirst + 5*tconv}
 .param thold = 100n
-Vsmpa smpa 0 pulse({vdd} 0 {tfirst+6*tclk} {tedge} {tedge} {13*tclk-tedge} {tconv} 5)
+* smp starts low for one hold phase, because the bootstrap capacitors charge only in hold.
+.param thold0 = 15n
+Vsmp0 smp0 0 pulse({-vdd} 0 {thold0} {tedge} {tedge} 1u 2u 1)
+Vsmpa smpa smp0 pulse({vdd} 0 {tfirst+6*tclk} {tedge} {tedge} {13*tclk-tedge} {tconv} 5)
 Vsmpb smps smpa pulse(0 {-vdd} {tc5+6*tclk} {tedge} {tedge} {thold+13*tclk} 1u 1)
 Vsmpea smpea 0 pulse({vdd} 0 {tfirst+5*tclk} {tedge} {tedge} {14*tclk-tedge} {tconv} 5)
 Vsmpeb smpes smpea pulse(0 {-vdd} {tc5+5*tclk} {tedge} {tedge} {thold+14*tclk} 1u 1)
@@ -95,6 +98,11 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 .csparam tc5 = {tc5}
 .csparam thold = {thold}
 .csparam trimcode = {trim_code}
+.csparam r1 = {r1}
+.csparam r2 = {r2}
+.csparam r3 = {r3}
+.csparam r4 = {r4}
+.csparam r5 = {r5}
 
 .control
 * Start from zero: the idle comparators' latches leave the operating point without a unique
@@ -103,6 +111,13 @@ tran 50p 440n uic
 let vres = v(xadc.outp) - v(xadc.outn)
 let errmax = 0
 let ripmax = 0
+let ends = vector(5)
+let ideal = vector(5)
+let ideal[0] = r1
+let ideal[1] = r2
+let ideal[2] = r3
+let ideal[3] = r4
+let ideal[4] = r5
 let k = 0
 while k < 5
   let tamp = tfirst + k*tconv + 11*tclk
@@ -114,6 +129,7 @@ while k < 5
   meas tran vmin min vres from=$&t15 to=$&tend
   let err = abs(vat15 - vend)*1000
   let rip = (vmax - vmin)*1000
+  let ends[k] = vend
   echo "residue $&k ends at $&vend V, error after 15 ns $&err mV, ripple $&rip mV"
   if err > errmax
     let errmax = err
@@ -123,6 +139,18 @@ while k < 5
   end
   let k = k + 1
 end
+
+* Fit a line to the five end values
+* err_mv compares each residue with its own end value only, so a wrong or offset residue needs
+* this check against the line through all five.
+let xm = mean(ideal)
+let ym = mean(ends)
+let slope = mean((ideal - xm)*(ends - ym))/mean((ideal - xm)*(ideal - xm))
+let icpt = ym - slope*xm
+let dev = abs(ends - (slope*ideal + icpt))
+let linmv = vecmax(dev)*1000
+let offmv = abs(icpt)*1000
+let gainpct = (slope - 1)*100
 
 * hold
 let th0 = tc5 + 11*tclk + thold - 50n
@@ -135,5 +163,8 @@ echo "trim_code = $&trimcode"
 echo "err_mv = $&errmax"
 echo "ripple_mv = $&ripmax"
 echo "hold_pp_mv = $&holdpp"
+echo "lin_mv = $&linmv"
+echo "offset_mv = $&offmv"
+echo "fit_gain_err_pct = $&gainpct"
 .endc
 .end
