@@ -56,10 +56,6 @@ XMRP out rst_bar vcm vdd sg13_lv_pmos w=6u l=0.3u as=2.04p ad=2.04p ps=12.68u pd
 XCM out vcmfb cap_cmim w=3.8u l=3.8u ; 22 fF, with the MT1B gates about half of each output step reaches vcmfb
 
 * Estimate the wires
-CWG1 g1 vss 2f ; wire estimate
-CWO2P o2p vss 3f ; wire estimate
-CWO2N o2n vss 3f ; wire estimate
-CWOUT out vss 5f ; wire estimate
 .ends ramp_half
 
 .subckt ramp_core inp inn outp outn vcm az rst amp en trim2 trim1 trim0 vdd vss
@@ -87,7 +83,6 @@ XMNOFF vbn en_bar vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 * Precharge the common-mode feedback
 XMPRN vcmfb rst_buf vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum size keeps the injection on vcmfb small
 XMPRP vcmfb rst_bar vbn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum size keeps the injection on vcmfb small
-CWCM vcmfb vss 2f ; wire estimate
 
 * Two halves
 XHP inp outp vcm vbn vcmfb az_buf az_bar amp_buf amp_bar rst_buf rst_bar
