@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables trim test signoff check clean
 
-all: cosim
+all: cosim gds
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # Regenerate the committed sizing tables
 tables:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(os.path.abspath(__file__)).parent.parent
 NETLIST = ROOT / "cells" / "ramp_core.spice"
 OUTPUT = ROOT / "build" / "gds" / "ramp_core.gds"
 DEVICES = ROOT / "build" / "gds" / "ramp_core_devices.gds"
@@ -341,10 +341,15 @@ def build_row(center, side):
     return placed
 
 
+def gate_of(device):
+    """The gate net as the netlist has it; the R_OS trim switches (xmb2, xmb1, xmb0) take trimN_bar here."""
+    return device["pins"][1]
+
+
 def pins_of(device):
     if device["kind"] in ("nmos", "pmos"):
-        drain, gate, source, _ = device["pins"]
-        return {"d": drain, "g": gate, "s": source}
+        drain, _, source, _ = device["pins"]
+        return {"d": drain, "g": gate_of(device), "s": source}
     return {"1": device["pins"][0], "2": device["pins"][1]}
 
 
@@ -412,7 +417,7 @@ def main():
         for name in STAGE1:
             for device in [d for d in left if d["local"] == name and row_of(d) == row]:
                 twin = right[name]
-                for finger in range(device["fingers"] // 2):
+                for _ in range(device["fingers"] // 2):
                     stage1.append((element(device), pins_of(device), pins_of(device)))
                     stage1.append((element(twin), pins_of(twin), pins_of(twin)))
 
