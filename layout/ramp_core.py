@@ -20,6 +20,8 @@ PORTS = "inp inn outp outn vcm az rst amp en trim2 trim1 trim0 vdd vss".split()
 PROBED = ["vbn"]
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd"}
 STAGE1 = ["xmp1", "xmn1", "xmt1a", "xmt1b"]
+SHIELDED = ["g1", "o1", "s1"]
+SPACED = ["vcmfb", "vbn"]
 
 # GDS layers of the kit
 ACTIV, GATPOLY, CONT, METAL1, NWELL = (1, 0), (5, 0), (6, 0), (8, 0), (31, 0)
@@ -30,6 +32,7 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 # Pitches and offsets in um, from the kit's rules
 GRID = 0.005
 PIN_PITCH = 0.51
+ELEMENT_PITCH = 1.02
 FINGER_MAX = 3.0
 TAP_EVERY = 6
 ACTIVE_Y = 0.52
@@ -185,13 +188,14 @@ def mos_element(library, kind, w, l):
     x_gate = (gate[0][0] + gate[1][0]) / 2
     x_source = (strips[0][0][0] + strips[0][1][0]) / 2
     x_drain = (strips[-1][0][0] + strips[-1][1][0]) / 2
-    x_pin = x_drain + PIN_PITCH
+    x_pin = x_source - PIN_PITCH
 
-    # Contact the gate below the active area
+    # Contact the gate below the active area, its pin beside the source, which is the quieter
+    # terminal: a gate strap beside the drain strap adds Miller capacitance.
     box(cell, GATPOLY, gate[0][0], 0.04, gate[1][0], ACTIVE_Y)
     box(cell, GATPOLY, x_gate - 0.15, 0.04, x_gate + 0.15, 0.34)
     square(cell, CONT, x_gate, 0.19, 0.16)
-    box(cell, METAL1, x_gate - 0.13, 0.06, x_pin + 0.145, 0.32)
+    box(cell, METAL1, x_pin - 0.145, 0.06, x_gate + 0.13, 0.32)
     via_up(cell, x_pin, 0.19, METAL1)
 
     # Take source and drain up at the channel end
@@ -201,7 +205,7 @@ def mos_element(library, kind, w, l):
         via_up(cell, x, y_pin, METAL1)
 
     pins = {"d": (x_drain, y_pin), "g": (x_pin, 0.19), "s": (x_source, y_pin)}
-    ELEMENTS[name] = Element(cell, kind, pins, active_left - 0.05, x_pin + 0.15)
+    ELEMENTS[name] = Element(cell, kind, pins, x_pin - 0.15, active_right + 0.05)
     return ELEMENTS[name]
 
 
@@ -301,7 +305,11 @@ def gap(first, second):
 
 
 def pack(elements):
-    """Offsets of elements placed left to right, keeping bodies and pins apart."""
+    """Offsets of elements placed left to right, keeping bodies and pins apart.
+
+    Neighbouring elements leave one pin slot empty between them, which keeps the coupling between
+    the straps of different devices low.
+    """
     offsets, previous = [], None
     for element in elements:
         if previous is None:
@@ -310,7 +318,7 @@ def pack(elements):
             last, at = previous
             low, _ = element.pin_span()
             _, high = last.pin_span()
-            x = max(at + last.right + gap(last, element) - element.left, at + high + PIN_PITCH - low)
+            x = max(at + last.right + gap(last, element) - element.left, at + high + ELEMENT_PITCH - low)
         offsets.append(x)
         previous = (element, x)
     return offsets
@@ -332,7 +340,7 @@ def build_row(center, side):
     offsets = pack([element for element, _, _ in side])
     last = side[-1][0]
     limit_body = (left + shift) - gap(last, center[0][0] if center else last)
-    limit_pin = min(pin_low, -pin_high) - PIN_PITCH
+    limit_pin = min(pin_low, -pin_high) - ELEMENT_PITCH
     move = min(limit_body - (offsets[-1] + last.right),
                min(limit_pin - (x + e.pin_span()[1]) for (e, _, _), x in zip(side, offsets)))
     for (element, nets_left, nets_right), x in zip(side, offsets):
@@ -458,7 +466,7 @@ def with_taps(elements, tap, last=True):
     return out
 
 
-def assign_tracks(nets):
+def pack_tracks(nets):
     """Left-edge packing: each net one horizontal track, nets that do not overlap share one."""
     spans = sorted((min(x for _, x, _ in pins) - 0.145, max(max(x for _, x, _ in pins) + 0.145,
                     min(x for _, x, _ in pins) + 0.655), net) for net, pins in nets.items())
@@ -475,6 +483,35 @@ def assign_tracks(nets):
     return track_of, len(ends)
 
 
+def assign_tracks(nets):
+    """Pack most nets; put the sensitive ones in the middle of the channel, each on its own track.
+
+    The stage-1 nets lie between ground tracks, the first of them vss itself. The bias and
+    common-mode nets only get empty tracks beside them, because a shield's capacitance slows
+    their start-up.
+    """
+    def local(net):
+        return net.split(".")[-1]
+
+    shielded = sorted((net for net in nets if local(net) in SHIELDED), key=lambda net: (SHIELDED.index(local(net)), net))
+    spaced = sorted((net for net in nets if local(net) in SPACED), key=lambda net: (SPACED.index(local(net)), net))
+    others = {net: pins for net, pins in nets.items() if net not in shielded + spaced and net != "vss"}
+    track_of, count = pack_tracks(others)
+    upper = count // 2
+    block = 2 * len(shielded) + 2 * len(spaced) + 2
+    for net, (index, low, high) in track_of.items():
+        if index >= upper:
+            track_of[net] = (index + block, low, high)
+    track_of["vss"] = (upper, 0, 0)
+    first = {net: upper + 1 + 2 * order for order, net in enumerate(shielded)}
+    first |= {net: upper + 2 * len(shielded) + 2 + 2 * order for order, net in enumerate(spaced)}
+    for net, index in first.items():
+        spans, _ = pack_tracks({net: nets[net]})
+        track_of[net] = (index, *spans[net][1:])
+    shields = [upper + 2 + 2 * order for order in range(len(shielded))]
+    return track_of, count + block, shields
+
+
 def write(rows):
     # Collect the pins of every net
     nets = {}
@@ -485,12 +522,23 @@ def write(rows):
     for port in PORTS + PROBED:
         if port not in nets:
             sys.exit(f"layout: {port} reaches no device")
-    track_of, count = assign_tracks(nets)
+    kinds = {}
+    for placed in rows.values():
+        for item in placed:
+            kinds[item.element.kind] = kinds.get(item.element.kind, 0) + 1
+    print("layout: drawn " + ", ".join(f"{count} {kind}" for kind, count in sorted(kinds.items())))
+    track_of, count, shields = assign_tracks(nets)
     bottom = -(2 * CHANNEL_MARGIN + (count - 1) * TRACK_PITCH)
     print(f"layout: {len(nets)} nets on {count} tracks")
 
     def track_y(net):
         return -(CHANNEL_MARGIN + track_of[net][0] * TRACK_PITCH)
+
+
+    # Run vss and the shields the whole width
+    xs = [x for pins in nets.values() for _, x, _ in pins]
+    edges = (snap(min(xs) - ELEMENT_PITCH), snap(max(xs) + ELEMENT_PITCH))
+    track_of["vss"] = (track_of["vss"][0], edges[0] - 0.145, edges[1] + 0.145)
 
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
     top = gdstk.Cell(TOP)
@@ -534,6 +582,16 @@ def write(rows):
                 square(top, VIA3, x, pin_y, VIA)
                 box(top, METAL4, x - 0.1, pin_y - 0.145, x + 0.1, y + 0.145)
                 square(top, VIA3, x, y, VIA)
+
+    # Shield the sensitive tracks and tie the shields to vss at both ends
+    for index in shields:
+        y = -(CHANNEL_MARGIN + index * TRACK_PITCH)
+        box(top, METAL3, edges[0] - 0.145, y - TRACK_WIDTH / 2, edges[1] + 0.145, y + TRACK_WIDTH / 2)
+    for x in edges:
+        y_top, y_low = track_y("vss"), -(CHANNEL_MARGIN + shields[-1] * TRACK_PITCH)
+        box(top, METAL2, x - 0.1, y_low - 0.145, x + 0.1, y_top + 0.145)
+        for y in [y_top] + [-(CHANNEL_MARGIN + index * TRACK_PITCH) for index in shields]:
+            square(top, VIA2, x, y, VIA)
 
     # Label the ports and probed nets on their tracks
     for net in PORTS + PROBED:
