@@ -32,8 +32,7 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 # Pitches and offsets in um, from the kit's rules
 GRID = 0.005
 PIN_PITCH = 0.51
-ELEMENT_PITCH = 1.02
-FINGER_MAX = 3.0
+FINGER_MAX = 5.0
 TAP_EVERY = 6
 ACTIVE_Y = 0.52
 VIA = 0.19
@@ -305,11 +304,7 @@ def gap(first, second):
 
 
 def pack(elements):
-    """Offsets of elements placed left to right, keeping bodies and pins apart.
-
-    Neighbouring elements leave one pin slot empty between them, which keeps the coupling between
-    the straps of different devices low.
-    """
+    """Offsets of elements placed left to right, keeping bodies and pins apart."""
     offsets, previous = [], None
     for element in elements:
         if previous is None:
@@ -318,7 +313,7 @@ def pack(elements):
             last, at = previous
             low, _ = element.pin_span()
             _, high = last.pin_span()
-            x = max(at + last.right + gap(last, element) - element.left, at + high + ELEMENT_PITCH - low)
+            x = max(at + last.right + gap(last, element) - element.left, at + high + PIN_PITCH - low)
         offsets.append(x)
         previous = (element, x)
     return offsets
@@ -340,7 +335,7 @@ def build_row(center, side):
     offsets = pack([element for element, _, _ in side])
     last = side[-1][0]
     limit_body = (left + shift) - gap(last, center[0][0] if center else last)
-    limit_pin = min(pin_low, -pin_high) - ELEMENT_PITCH
+    limit_pin = min(pin_low, -pin_high) - PIN_PITCH
     move = min(limit_body - (offsets[-1] + last.right),
                min(limit_pin - (x + e.pin_span()[1]) for (e, _, _), x in zip(side, offsets)))
     for (element, nets_left, nets_right), x in zip(side, offsets):
@@ -537,7 +532,7 @@ def write(rows):
 
     # Run vss and the shields the whole width
     xs = [x for pins in nets.values() for _, x, _ in pins]
-    edges = (snap(min(xs) - ELEMENT_PITCH), snap(max(xs) + ELEMENT_PITCH))
+    edges = (snap(min(xs) - PIN_PITCH), snap(max(xs) + PIN_PITCH))
     track_of["vss"] = (track_of["vss"][0], edges[0] - 0.145, edges[1] + 0.145)
 
     library = gdstk.Library(TOP, unit=1e-6, precision=1e-9)
