@@ -142,9 +142,13 @@ def make_devices(wanted):
     if DEVICES.exists() and request.exists() and request.read_text() == text:
         print(f"layout: kit devices unchanged in {DEVICES.relative_to(ROOT)}")
     else:
-        request.write_text(text)
+        # Record the request only once the library is written, so a failed run is redone
+        request.unlink(missing_ok=True)
+        pending = DEVICES.with_suffix(".request.json")
+        pending.write_text(text)
         python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, str(ROOT / "layout" / "devices.py"), str(request), str(DEVICES)], check=True)
+        subprocess.run([python, str(ROOT / "layout" / "devices.py"), str(pending), str(DEVICES)], check=True)
+        pending.rename(request)
     return {cell.name: cell for cell in gdstk.read_gds(str(DEVICES)).cells}
 
 
@@ -152,7 +156,7 @@ def shapes_on(cell, layer):
     return [polygon.bounding_box() for polygon in cell.get_polygons(layer=layer[0], datatype=layer[1])]
 
 
-# Elements: each is drawn with the channel below it, pins at metal 2
+# Elements drawn with the channel below, pins on Metal2
 
 class Element:
     def __init__(self, cell, kind, pins, left, right):
@@ -166,9 +170,8 @@ class Element:
 ELEMENTS = {}
 
 
-def via_up(cell, x, y, pin_layer):
-    if pin_layer == METAL1:
-        square(cell, VIA1, x, y, VIA)
+def via_up(cell, x, y):
+    square(cell, VIA1, x, y, VIA)
     pad(cell, METAL2, x, y)
 
 
@@ -189,19 +192,19 @@ def mos_element(library, kind, w, l):
     x_drain = (strips[-1][0][0] + strips[-1][1][0]) / 2
     x_pin = x_source - PIN_PITCH
 
-    # Contact the gate below the active area, its pin beside the source, which is the quieter
-    # terminal: a gate strap beside the drain strap adds Miller capacitance.
+    # Contact the gate below the active area and put its pin beside the source. A gate strap
+    # beside the drain strap would add Miller capacitance.
     box(cell, GATPOLY, gate[0][0], 0.04, gate[1][0], ACTIVE_Y)
     box(cell, GATPOLY, x_gate - 0.15, 0.04, x_gate + 0.15, 0.34)
     square(cell, CONT, x_gate, 0.19, 0.16)
     box(cell, METAL1, x_pin - 0.145, 0.06, x_gate + 0.13, 0.32)
-    via_up(cell, x_pin, 0.19, METAL1)
+    via_up(cell, x_pin, 0.19)
 
     # Take source and drain up at the channel end
     y_pin = ACTIVE_Y + 0.145
     for x in (x_source, x_drain):
         box(cell, METAL1, x - 0.105, ACTIVE_Y, x + 0.105, ACTIVE_Y + 0.45)
-        via_up(cell, x, y_pin, METAL1)
+        via_up(cell, x, y_pin)
 
     pins = {"d": (x_drain, y_pin), "g": (x_pin, 0.19), "s": (x_source, y_pin)}
     ELEMENTS[name] = Element(cell, kind, pins, x_pin - 0.15, active_right + 0.05)
@@ -225,8 +228,8 @@ def resistor_element(library, w, l):
 
     # Bring the far head beside the body
     box(cell, METAL1, far[0][0], offset + far[0][1], x_far + 0.145, offset + far[1][1])
-    via_up(cell, x_near, y_near, METAL1)
-    via_up(cell, x_far, y_far, METAL1)
+    via_up(cell, x_near, y_near)
+    via_up(cell, x_far, y_far)
 
     extent = device.bounding_box()
     pins = {"1": (x_near, y_near), "2": (x_far, y_far)}
@@ -244,7 +247,7 @@ def tap_element(library, kind):
     active = shapes_on(device, ACTIV)[0]
     x = (active[0][0] + active[1][0]) / 2
     y = ACTIVE_Y + (active[0][1] + active[1][1]) / 2
-    via_up(cell, x, y, METAL1)
+    via_up(cell, x, y)
     ELEMENTS[name] = Element(cell, kind, {"1": (x, y)}, active[0][0] - 0.1, active[1][0] + 0.1)
     return ELEMENTS[name]
 
@@ -320,7 +323,7 @@ def pack(elements):
 
 
 def build_row(center, side):
-    """Center elements straddle the axis; side elements go left and mirror to the right."""
+    """Place the center elements across the axis, the side elements left of them and mirrored right."""
     placed = []
     offsets = pack([element for element, _ in center])
     left = offsets[0] + center[0][0].left if center else 0
@@ -345,7 +348,7 @@ def build_row(center, side):
 
 
 def gate_of(device):
-    """The gate net as the netlist has it; the R_OS trim switches (xmb2, xmb1, xmb0) take trimN_bar here."""
+    """The gate net as the netlist has it. The R_OS trim switches (xmb2, xmb1, xmb0) take trimN_bar here."""
     return device["pins"][1]
 
 
