@@ -1,5 +1,4 @@
 # Kit device library
-# Run with $PYTHON_EXE, which has the klayout module: devices.py REQUEST.json OUT.gds
 
 import json
 import os
@@ -9,10 +8,12 @@ import sys
 base = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/python")
 sys.path.insert(0, base)
 sys.path.insert(0, os.path.join(base, "pycell4klayout-api/source/python"))
+# The PCell code takes its KLayout branches only inside a klayout process or with this variable set
 os.environ.setdefault("KLAYOUT", "1")
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
+# Read the request, devices.py REQUEST.json OUT.gds under $PYTHON_EXE
 request, output = sys.argv[1], sys.argv[2]
 with open(request) as handle:
     wanted = json.load(handle)
