@@ -37,7 +37,7 @@ top = gdstk.read_gds(str(GDS)).top_level()[0]
 (x0, y0), (x1, y1) = top.bounding_box()
 
 # Draw the layers bottom up
-figure, axes = plt.subplots(figsize=(11, 4.6))
+figure, axes = plt.subplots(figsize=(11, 5.0))
 for name, (layer, datatype), color in LAYERS:
     polygons = top.get_polygons(layer=layer, datatype=datatype)
     for polygon in polygons:
@@ -51,7 +51,7 @@ axes.set_xlabel("x (um)")
 axes.set_ylabel("y (um)")
 axes.set_title(f"ramp_core, {x1 - x0:.1f} um by {y1 - y0:.1f} um, mirror axis dashed", fontsize=10)
 axes.legend(handles=[Patch(color=color, alpha=0.6, label=name) for name, _, color in LAYERS],
-            loc="upper center", ncol=5, fontsize=7, frameon=False)
+            loc="upper center", bbox_to_anchor=(0.5, -0.14), ncol=10, fontsize=7, frameon=False)
 figure.tight_layout()
 figure.savefig(PICTURE, dpi=110)
 print(f"plot: wrote {PICTURE.relative_to(ROOT)}, {PICTURE.stat().st_size // 1024} kB")

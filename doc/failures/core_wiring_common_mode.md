@@ -2,39 +2,78 @@
 
 The extracted core meets its own row (core_bias_startup), but its output common mode at the end of
 each amplify phase lies further from VCM than the schematic's. The corebias bench prints it for
-each of its four amplify phases. The table gives phases 2 to 4, which follow a settled bias.
-
-| Corner | Schematic (mV) | Extracted (mV) |
-|---|---|---|
-| tt | 14.6 | 37.7 to 37.8 |
-| ss_hot | 9.3 to 10.1 | 29.4 to 32.0 |
-| ss_cold | 7.9 to 12.3 | 27.9 to 35.3 |
-| ff_hot | 10.5 | 29.0 |
-| fs_cold | 25.8 to 25.9 | 52.4 |
-
-The schematic figures come from `signoff sim signoff/ramp_core.toml corebias --schematic` and the
-extracted ones from `signoff run signoff/ramp_core.toml`, both on the layout of commit 42a6b96.
+each of its four amplify phases. The tables give phases 2 to 4, which follow a settled bias.
 
 ## Cause
 
-The wiring capacitance, about 20 to 65 fF on every inner node of a half (g1, o1, s1, o2p, o2n and
-the R_OS taps) and on vcmfb and vbn, against the 2 to 5 fF wire estimates that the schematic was
-sized with. No single node explains it. Rerunning the ss_hot deck of that run with every extracted
-capacitor removed gives 16 to 17 mV, so the finger geometry of the drawn devices accounts for about
-7 mV and the wiring for the rest.
+The first layout (commit 42a6b96) carried 20 to 65 fF of wiring on every inner node of a half
+and on vcmfb and vbn, against the 2 to 5 fF wire estimates that the schematic was sized with. It
+had one routing channel of 32 tracks, the control buffers on the axis between the two halves of
+stage 1, the capacitors at the outer ends of the rows and vss shields along the stage-1 tracks over
+the full width of the core. The g1 track of each half was 88 um long, and every strap crossed a
+channel 15 um high. No single node explains the shift. Rerunning the ss_hot deck of that run with
+every extracted capacitor removed gave 16 to 17 mV, so the finger geometry of the drawn devices
+accounts for about 7 mV and the wiring for the rest.
 
-The first cut (commit 8f6f30c) packed the channel tracks without regard to their neighbours. There,
-g1 of one half ran beside o2p of the same half (6 fF of positive feedback) and the other half's g1
-did not, and `signoff run` gave 142 to 146 mV at ss_hot (extracted). Shielding the stage-1 tracks,
-spacing the vcmfb and vbn tracks, and taking each gate pin beside its source rather than its drain
-(commit b62fcf9) brought that down to 44 to 47 mV, from the ss_hot deck rerun on its extraction.
-Wider fingers and a narrower row then gave the figures above. Moving the shared controls off the
-axis in a trial layout, so that the stage-1 nets got shorter, did not help, because the control
-nets grew instead.
+An earlier cut (commit 8f6f30c) packed the channel tracks without regard to their neighbours.
+There, g1 of one half ran beside o2p of the same half (6 fF of positive feedback), and `signoff run`
+gave 142 to 146 mV at ss_hot (extracted).
 
 ## Fix
 
-None yet. A more compact core (stage 1, CC and the R_OS array closer together, fewer pins per
-device) would lower the wiring, and the common-mode loop could be made stronger against it. The
-converter's own rows (residue settling and cmfb_startup) will show the effect once they simulate
-the extracted core.
+The layout of commit 03972f0 keeps each half's nets within a short span and takes everything that
+does not need the channel out of it.
+
+- Stage 1 sits on the axis with only the bias devices between its halves, the input pair innermost.
+- The devices on the stage-1 nets (MAZN, MAZP, MN2, MP2, CC and CM) follow next to the input pair,
+  and the other devices follow in order of their distance in nets from stage 1.
+- The control buffers moved to the two ends of the core, and the control nets run on lanes inside
+  the rows.
+- The MIM plates lie above the top row, so the capacitor pins take only a narrow slot in the row.
+- Nets of one row (s1, s2 and the R_OS taps) run on lanes inside their row, vdd and vss on a Metal1
+  rail along each row, and vcm on lanes with one crossing beyond the left end.
+- The shields are gone. The sensitive nets never lie on adjacent tracks instead.
+
+The channel went from 32 tracks to 15 and the extracted wiring of the core from 777 fF to 413 fF.
+
+| Node | 6a44db9, XHP / XHN (fF) | 03972f0, XHP / XHN (fF) |
+|---|---|---|
+| g1 | 51.6 / 54.3 | 17.1 / 18.9 |
+| o1 | 45.2 / 43.1 | 13.8 / 12.1 |
+| s1 | 37.3 / 36.4 | 9.5 / 7.8 |
+| o2p | 17.8 / 12.8 | 6.5 / 6.5 |
+| o2n | 18.6 / 24.2 | 8.3 / 8.3 |
+| r1 | 18.7 / 19.1 | 3.6 / 3.5 |
+| r2 | 25.1 / 23.7 | 7.1 / 7.0 |
+| r3 | 21.9 / 21.3 | 6.3 / 5.8 |
+| r4 | 23.1 / 24.3 | 7.3 / 7.2 |
+| vcmfb (shared) | 37.5 | 15.3 |
+| vbn (shared) | 37.1 | 13.5 |
+
+Both columns are extracted. The first comes from `signoff extract signoff/ramp_core.toml ramp_core`
+on commit 6a44db9, whose layout is that of 42a6b96, and the second from the extracted netlist of
+`signoff run signoff/ramp_core.toml -j 1` on commit 03972f0. Each figure is the sum of every
+extracted capacitor on the node, to the substrate and to other nets.
+
+| Corner | Schematic (mV) | 42a6b96, extracted (mV) | 03972f0, extracted (mV) |
+|---|---|---|---|
+| tt | 14.6 | 37.7 to 37.8 | 28.3 |
+| ss_hot | 9.3 to 10.1 | 29.4 to 32.0 | 21.4 to 22.1 |
+| ss_cold | 7.9 to 12.3 | 27.9 to 35.3 | 22.8 to 27.8 |
+| ff_hot | 10.5 | 29.0 | 18.0 |
+| fs_cold | 25.8 to 25.9 | 52.4 | 41.7 |
+
+The schematic figures come from `signoff sim signoff/ramp_core.toml corebias --schematic` and the
+extracted ones from `signoff run signoff/ramp_core.toml` on commits 42a6b96 and 03972f0. Rerunning
+the ss_hot deck of the 03972f0 run with every extracted capacitor removed gives 16.4 to 17.1 mV, so
+the wiring now accounts for about 5 mV at ss_hot and the finger geometry still for about 7 mV.
+
+## What remains
+
+g1 keeps 17 to 19 fF. Part of it belongs to the CC plate itself, because the netlist puts g1 on the
+bottom plate (Metal5, 19.5 um square over the substrate) and g1 couples 2.1 fF to the input around
+the plate's edge. Swapping the terminals of XCC would move that part onto the driven input. vcmfb
+and vbn keep 13 to 15 fF, because they reach the tails of both halves and the bias on the axis. The
+output common mode is still 8 to 16 mV further from VCM than the schematic's, and half of that is
+the finger geometry rather than the wiring. The converter's own rows (residue settling and
+cmfb_startup) will show the effect once they simulate the extracted core.
