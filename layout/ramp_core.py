@@ -32,7 +32,7 @@ METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 # Pitches and offsets in um, from the kit's rules
 GRID = 0.005
 PIN_PITCH = 0.51
-FINGER_MAX = 5.0
+FINGER_MAX = 9.0
 TAP_EVERY = 6
 ACTIVE_Y = 0.52
 VIA = 0.19
