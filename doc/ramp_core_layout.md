@@ -7,7 +7,7 @@ a change of size or connection in the netlist needs only a rebuild.
 
 ![Core layout](ramp_core_layout.png)
 
-The picture is drawn by `layout/plot.py` from the GDS of commit 03972f0.
+The picture is drawn by `layout/plot.py` from the GDS of commit 538242e.
 
 ## Floorplan
 
@@ -52,7 +52,7 @@ Each half's four R_OS segments (RB, R2, R1 and R0) form one array of parallel rp
 that half's two dummy segments. The dummies have both ends on vss, so LVS drops them as shorted
 dummies.
 
-Transistors wider than 5 um are split into fingers of equal width, and LVS merges the parallel
+Transistors wider than 9 um are split into fingers of equal width, and LVS merges the parallel
 fingers again. Every finger has its own source, drain and gate pin. The gate is contacted on the
 channel side, and its pin sits beside the source, because a gate strap beside the drain strap adds
 Miller capacitance.
@@ -110,15 +110,15 @@ row at every corner and the planted fault `dummy_short`. To redraw the picture, 
 
 ## Results
 
-All figures come from `signoff run signoff/ramp_core.toml -j 1` on commit 03972f0, which ended in
+All figures come from `signoff run signoff/ramp_core.toml -j 1` on commit 538242e, which ended in
 SIGNOFF PASS.
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | no violation |
 | LVS | 87 devices and 14 ports match |
-| Area | 6753 um² (131.8 um by 51.2 um) |
-| Extracted wiring | 413 fF |
+| Area | 6885 um² (131.8 um by 52.2 um) |
+| Extracted wiring | 409 fF |
 | Fault dummy_short | caught by LVS (one rppd more in the layout) |
 
 The wiring capacitance of each inner node is the sum of every extracted capacitor on it, to the
@@ -126,15 +126,15 @@ substrate and to other nets (extracted).
 
 | Node | XHP (fF) | XHN (fF) |
 |---|---|---|
-| g1 | 17.1 | 18.9 |
-| o1 | 13.8 | 12.1 |
+| g1 | 16.9 | 18.5 |
+| o1 | 13.7 | 12.1 |
 | s1 | 9.5 | 7.8 |
-| o2p | 6.5 | 6.5 |
-| o2n | 8.3 | 8.3 |
+| o2p | 6.6 | 6.6 |
+| o2n | 8.4 | 8.3 |
 | r1 | 3.6 | 3.5 |
 | r2 | 7.1 | 7.0 |
 | r3 | 6.3 | 5.8 |
-| r4 | 7.3 | 7.2 |
+| r4 | 7.3 | 7.3 |
 | vcmfb (shared) | 15.3 | 15.3 |
 | vbn (shared) | 13.5 | 13.5 |
 
@@ -147,7 +147,7 @@ the output common mode at the end of amplify phases 2 to 4, after the bias has s
 | tt | 0.10 | 0.05 | 0.541 | 28.3 |
 | ss_hot | 0.06 | 0.12 | 0.536 | 21.4 to 22.1 |
 | ss_cold | 0.08 | 0.20 | 0.574 | 22.8 to 27.8 |
-| ff_hot | 0.16 | 0.18 | 0.501 | 18.0 |
+| ff_hot | 0.16 | 0.18 | 0.501 | 18.1 |
 | fs_cold | 0.14 | 0.10 | 0.535 | 41.7 |
 
 The failure note on the output common mode of the drawn core compares these figures with the

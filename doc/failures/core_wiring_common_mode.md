@@ -21,7 +21,7 @@ gave 142 to 146 mV at ss_hot (extracted).
 
 ## Fix
 
-The layout of commit 03972f0 keeps each half's nets within a short span and takes everything that
+The layout of commit 538242e keeps each half's nets within a short span and takes everything that
 does not need the channel out of it.
 
 - Stage 1 sits on the axis with only the bias devices between its halves, the input pair innermost.
@@ -34,39 +34,41 @@ does not need the channel out of it.
   rail along each row, and vcm on lanes with one crossing beyond the left end.
 - The shields are gone. The sensitive nets never lie on adjacent tracks instead.
 
-The channel went from 32 tracks to 15 and the extracted wiring of the core from 777 fF to 413 fF.
+The channel went from 32 tracks to 15 and the extracted wiring of the core from 777 fF to 409 fF.
 
-| Node | 6a44db9, XHP / XHN (fF) | 03972f0, XHP / XHN (fF) |
+| Node | 6a44db9, XHP / XHN (fF) | 538242e, XHP / XHN (fF) |
 |---|---|---|
-| g1 | 51.6 / 54.3 | 17.1 / 18.9 |
-| o1 | 45.2 / 43.1 | 13.8 / 12.1 |
+| g1 | 51.6 / 54.3 | 16.9 / 18.5 |
+| o1 | 45.2 / 43.1 | 13.7 / 12.1 |
 | s1 | 37.3 / 36.4 | 9.5 / 7.8 |
-| o2p | 17.8 / 12.8 | 6.5 / 6.5 |
-| o2n | 18.6 / 24.2 | 8.3 / 8.3 |
+| o2p | 17.8 / 12.8 | 6.6 / 6.6 |
+| o2n | 18.6 / 24.2 | 8.4 / 8.3 |
 | r1 | 18.7 / 19.1 | 3.6 / 3.5 |
 | r2 | 25.1 / 23.7 | 7.1 / 7.0 |
 | r3 | 21.9 / 21.3 | 6.3 / 5.8 |
-| r4 | 23.1 / 24.3 | 7.3 / 7.2 |
+| r4 | 23.1 / 24.3 | 7.3 / 7.3 |
 | vcmfb (shared) | 37.5 | 15.3 |
 | vbn (shared) | 37.1 | 13.5 |
 
 Both columns are extracted. The first comes from `signoff extract signoff/ramp_core.toml ramp_core`
 on commit 6a44db9, whose layout is that of 42a6b96, and the second from the extracted netlist of
-`signoff run signoff/ramp_core.toml -j 1` on commit 03972f0. Each figure is the sum of every
+`signoff run signoff/ramp_core.toml -j 1` on commit 538242e. Each figure is the sum of every
 extracted capacitor on the node, to the substrate and to other nets.
 
-| Corner | Schematic (mV) | 42a6b96, extracted (mV) | 03972f0, extracted (mV) |
+| Corner | Schematic (mV) | 42a6b96, extracted (mV) | 538242e, extracted (mV) |
 |---|---|---|---|
 | tt | 14.6 | 37.7 to 37.8 | 28.3 |
 | ss_hot | 9.3 to 10.1 | 29.4 to 32.0 | 21.4 to 22.1 |
 | ss_cold | 7.9 to 12.3 | 27.9 to 35.3 | 22.8 to 27.8 |
-| ff_hot | 10.5 | 29.0 | 18.0 |
+| ff_hot | 10.5 | 29.0 | 18.1 |
 | fs_cold | 25.8 to 25.9 | 52.4 | 41.7 |
 
 The schematic figures come from `signoff sim signoff/ramp_core.toml corebias --schematic` and the
-extracted ones from `signoff run signoff/ramp_core.toml` on commits 42a6b96 and 03972f0. Rerunning
-the ss_hot deck of the 03972f0 run with every extracted capacitor removed gives 16.4 to 17.1 mV, so
-the wiring now accounts for about 5 mV at ss_hot and the finger geometry still for about 7 mV.
+extracted ones from `signoff run signoff/ramp_core.toml` on commits 42a6b96 and 538242e. Rerunning
+the ss_hot deck of the run on commit 03972f0, which differs from 538242e only in the fingers of
+MRP, with every extracted capacitor removed gives 16.4 to 17.1 mV against 21.4 to 22.1 mV with
+them. The wiring now accounts for about 5 mV at ss_hot and the finger geometry still for about
+7 mV.
 
 ## What remains
 
@@ -74,6 +76,6 @@ g1 keeps 17 to 19 fF. Part of it belongs to the CC plate itself, because the net
 bottom plate (Metal5, 19.5 um square over the substrate) and g1 couples 2.1 fF to the input around
 the plate's edge. Swapping the terminals of XCC would move that part onto the driven input. vcmfb
 and vbn keep 13 to 15 fF, because they reach the tails of both halves and the bias on the axis. The
-output common mode is still 8 to 16 mV further from VCM than the schematic's, and half of that is
-the finger geometry rather than the wiring. The converter's own rows (residue settling and
+output common mode is still 8 to 16 mV further from VCM than the schematic's, and at ss_hot about
+7 mV of the 12 mV comes from the finger geometry rather than the wiring. The converter's own rows (residue settling and
 cmfb_startup) will show the effect once they simulate the extracted core.
