@@ -14,9 +14,15 @@ include rtl/Makefile.inc
 tables:
 	$(PYTHON) tools/sizing_tables.py
 
-# Sweep the dead-zone trim at every corner and rewrite cal/dz_trim.sp
+# Search the dead-zone trim at every corner and rewrite cal/dz_trim.sp
+# Each corner runs alone because every run rewrites its own block of the record.
+TRIM_CORNERS := tt ss_hot ss_cold ff_hot fs_cold
+
 trim: all
-	$(PYTHON) tools/trim_sweep.py
+	@status=0; for corner in $(TRIM_CORNERS); do \
+	    echo "signoff sim trim --corner $$corner"; \
+	    signoff sim signoff/ringadc.toml trim --corner $$corner --samples 0 --out build/trim/$$corner || status=1; \
+	done; exit $$status
 
 test: all
 	$(PYTHON) -m pytest -q tests

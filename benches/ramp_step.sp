@@ -1,16 +1,19 @@
 * Ring-amplifier residue steps
 
-* Pick the dead-zone trim by corner (tt, ss_hot, ss_cold, ff_hot, fs_cold)
+* Read the dead-zone trim of the corner
+.include $ROOT/cal/dz_trim.sp
 .param vc={vdd/2}
-.param trim_code={corner_id==0 ? 1 : corner_id==1 ? 0 : corner_id==2 ? 1 : corner_id==3 ? 2 : 2}
-.param trim2_level={vdd*floor(trim_code/4)}
-.param trim1_level={vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
-.param trim0_level={vdd*(trim_code-2*floor(trim_code/2))}
 .csparam trim_code={trim_code}
 
-* Supply the core apart from the bench switches
+* Supply the core apart from the bench switches and loads
 Vddc vddc 0 {vdd}
 Vddb vddb 0 {vdd}
+
+* Set the references
+Vrefp vrefp_source 0 {vc+0.375}
+Rrefp vrefp_source vrefp 5
+Vrefn vrefn_source 0 {vc-0.375}
+Rrefn vrefn_source vrefn 5
 
 * Drive the common mode
 Vcm vcm_source 0 {vc}
@@ -22,12 +25,17 @@ XDUT inp inn outp outn vcm az rst amp en trim2 trim1 trim0 vddc 0 ramp_core
 * Hold enable and trim
 Ven en_source 0 {vdd}
 Ren en_source en 100
-Vtrim2 trim2_source 0 {trim2_level}
+Vtrim2 trim2_source 0 {vdd*trim_b2}
 Rtrim2 trim2_source trim2 100
-Vtrim1 trim1_source 0 {trim1_level}
+Vtrim1 trim1_source 0 {vdd*trim_b1}
 Rtrim1 trim1_source trim1 100
-Vtrim0 trim0_source 0 {trim0_level}
+Vtrim0 trim0_source 0 {vdd*trim_b0}
 Rtrim0 trim0_source trim0 100
+
+* Hold the loads' static controls, stage-2 code 100000 and comparator clock low
+Vhigh high_source 0 {vdd}
+Rhigh high_source high 100
+Rlow low 0 100
 
 * Drive the phases, conversion k tracks from 50k ns and the last amplification is held 100 ns
 Vaz az_source 0 PWL(
@@ -63,13 +71,6 @@ Vsmp2 smp2_source 0 PWL(
 + 217.55n {vdd} 247.5n {vdd} 247.55n 0 267.5n 0 267.55n {vdd} 380n {vdd}
 + 380.05n 0)
 Rsmp2 smp2_source smp2 100
-Vsmp2b smp2_bar_source 0 PWL(
-+ 0n {vdd} 17.5n {vdd} 17.55n 0 47.5n 0 47.55n {vdd} 67.5n {vdd}
-+ 67.55n 0 97.5n 0 97.55n {vdd} 117.5n {vdd} 117.55n 0 147.5n 0
-+ 147.55n {vdd} 167.5n {vdd} 167.55n 0 197.5n 0 197.55n {vdd} 217.5n {vdd}
-+ 217.55n 0 247.5n 0 247.55n {vdd} 267.5n {vdd} 267.55n 0 380n 0
-+ 380.05n {vdd})
-Rsmp2b smp2_bar_source smp2_bar 100
 
 * Walk the stage-1 bottom plates through a SAR search
 * Residues are +0.75, -0.75, +0.375, 0 and -0.375 V, then +0.75 V held.
@@ -120,13 +121,12 @@ Vbpn bpn_source 0 PWL(
 + 277.55n {vc-0.0703125} 280n {vc-0.0703125} 280.05n {vc-0.08203125})
 Rbpn bpn_source bpn 100
 
-* Load the input with the stage-1 array and comparator
+* Load the input with the stage-1 array and the idle comparator
 XCDP inp bpp cap_cmim w=4.47u l=4.47u m=32
 XCDN inn bpn cap_cmim w=4.47u l=4.47u m=32
 XCFP inp outp cap_cmim w=4.47u l=4.47u m=2
 XCFN inn outn cap_cmim w=4.47u l=4.47u m=2
-CCMPP inp 0 200f ; comparator input pair
-CCMPN inn 0 200f ; comparator input pair
+XCMP inn inp low cmpp cmpn vddb 0 strongarm
 CWTP inp 0 20f ; wire estimate
 CWTN inn 0 20f ; wire estimate
 
@@ -137,17 +137,12 @@ XSTNN inn smpe vcm 0 sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68
 XSTPN inn smpe_bar vcm vddb sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Load the output with the stage-2 array
-XS2NP outp smp2 top2p 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2PP outp smp2_bar top2p vddb sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XS2NN outn smp2 top2n 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XS2PN outn smp2_bar top2n vddb sg13_lv_pmos w=8u l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XC2P top2p vcm cap_cmim w=15.3u l=15.3u
-XC2N top2n vcm cap_cmim w=15.3u l=15.3u
-CWOP outp 0 30f ; wire estimate
-CWON outn 0 30f ; wire estimate
+XDAC2 outp outn top2p top2n high low low low low low smp2 vrefp vrefn vcm vddb 0 cdac2
+CWOP outp 0 20f ; wire estimate, as in the top level
+CWON outn 0 20f ; wire estimate, as in the top level
 
 * Start the stage-2 top plates at VCM
-* They float while smp2 is open at time zero, so without this the operating point fails.
+* They float while smp2 is low at time zero, so without this the operating point fails.
 .ic v(top2p)={vc} v(top2n)={vc}
 
 .control
@@ -173,6 +168,21 @@ foreach k 0 1 2 3 4
   let cmerr = max(cmerr, abs(cmend))
   let gain[$k] = vend
 end
+* Fit a line to the five end values
+let ideal = vector(5)
+let ideal[0] = 0.75
+let ideal[1] = -0.75
+let ideal[2] = 0.375
+let ideal[3] = 0
+let ideal[4] = -0.375
+let xm = mean(ideal)
+let ym = mean(gain)
+let slope = mean((ideal - xm)*(gain - ym))/mean((ideal - xm)*(ideal - xm))
+let icpt = ym - slope*xm
+let dev = abs(gain - (slope*ideal + icpt))
+let lin_mv = 1e3*vecmax(dev)
+let offset_mv = 1e3*abs(icpt)
+
 meas tran holdpp pp vod from=330n to=380n
 meas tran cmhold find voc at=380n
 let cmerr = max(cmerr, abs(cmhold))
@@ -192,6 +202,8 @@ echo "trim_code = $&trim_code"
 echo "err_mv = $&err_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "hold_pp_mv = $&hold_pp_mv"
+echo "lin_mv = $&lin_mv"
+echo "offset_mv = $&offset_mv"
 echo "idd_ua = $&idd_ua"
 echo "cm_err_mv = $&cm_err_mv"
 echo "gain_pos750_pct = $&gain_pos750_pct"

@@ -19,15 +19,15 @@ XMAZN g1 az_buf o1 vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMAZP g1 az_bar o1 vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same area as the NMOS so their injection roughly cancels
 
 * Stage 1, current limited
-XMP1 o1 g1 vdd vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 144 uA at VSG 0.61 V, gm/ID 9, gain 16, table gmid_pmos L=0.13u
-XMN1 o1 g1 s1 vss sg13_lv_nmos w=10u l=0.2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 14 uA/um at VGS 0.49 V leaves 0.1 V for the tail, table gmid_nmos L=0.2u
-XMT1A s1 vbn vss vss sg13_lv_nmos w=5.5u l=0.5u as=1.87p ad=1.87p ps=11.68u pd=11.68u ; fixed share of the tail, 5.5x MNB
-XMT1B s1 vcmfb vss vss sg13_lv_nmos w=4.5u l=0.5u as=1.53p ad=1.53p ps=9.68u pd=9.68u ; common-mode share, sets the common-mode loop gain
+XMP1 o1 g1 vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u ; sets the trip point, 10 uA/um at VSG 0.58 V leaves mid-rail for MN1 and the tail, gm/ID 10, table gmid_pmos L=0.13u
+XMN1 o1 g1 s1 vss sg13_lv_nmos w=18u l=0.2u as=6.12p ad=6.12p ps=36.68u pd=36.68u ; 6.6 uA/um at VGS 0.45 V, wide so the tail keeps 70 mV at ss_cold and stays in saturation at tt, table gmid_nmos L=0.2u
+XMT1A s1 vbn vss vss sg13_lv_nmos w=6.2u l=0.5u as=2.11p ad=2.11p ps=13.08u pd=13.08u ; fixed share of the tail, 3.1x MNB
+XMT1B s1 vcmfb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; common-mode share, 2.5x MNB, sets the common-mode loop gain
 
 * Stage 2 as a 0.3x copy of stage 1, so it balances at the auto-zero point
-XMP2 o2p o1 vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 0.3x MP1
-XMN2 o2n o1 s2 vss sg13_lv_nmos w=3u l=0.2u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 0.3x MN1
-XMT2 s2 vbn vss vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; 0.3x the stage-1 tail, about 35 uA
+XMP2 o2p o1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u ; 0.3x MP1
+XMN2 o2n o1 s2 vss sg13_lv_nmos w=5.4u l=0.2u as=1.84p ad=1.84p ps=11.48u pd=11.48u ; 0.3x MN1
+XMT2 s2 vbn vss vss sg13_lv_nmos w=3.4u l=0.5u as=1.16p ad=1.16p ps=7.48u pd=7.48u ; 0.3x the stage-1 tail, about 34 uA
 
 * Set the dead zone with R_OS
 XRB o2p r1 vss rppd w=0.5u l=4u ; 2.1 kOhm at 260 Ohm/sq, fixed part
@@ -36,9 +36,9 @@ XR1 r2 r3 vss rppd w=0.5u l=7.7u ; 4.0 kOhm, trim1
 XR0 r3 r4 vss rppd w=0.5u l=3.85u ; 2.0 kOhm, trim0
 XRD1 vss vss vss rppd w=0.5u l=3.85u ; dummy
 XRD2 vss vss vss rppd w=0.5u l=3.85u ; dummy
-XMB2 r1 trim2_bar r2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bypass, about 1 kOhm, the chain sits near 0.5 V
-XMB1 r2 trim1_bar r3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bypass, about 1 kOhm
-XMB0 r3 trim0_bar r4 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bypass, about 0.5 kOhm against the 2 kOhm segment
+XMB2 r1 trim2_bar r2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bypass of trim2, 18 kOhm um at VGS 0.5 V (table ron_nmos_tt), so a shorted segment still adds kOhms at mid-rail
+XMB1 r2 trim1_bar r3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bypass of trim1, as XMB2
+XMB0 r3 trim0_bar r4 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bypass of trim0, twice as wide beside the smallest segment
 XMSN r4 amp_buf o2n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; opens R_OS outside amplification, wide to keep R_OS linear
 XMSP r4 amp_bar o2n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes o2n when it rises to turn MCN fully on
 
@@ -47,8 +47,8 @@ XMOFFP o2p amp_buf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 XMOFFN o2n amp_bar vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pulls the MCN gate to vss
 
 * Drive the output
-XMCP out o2p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 346 uA at full drive, 173 uA/um, table gmid_pmos L=0.13u
-XMCN out o2n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 352 uA at full drive, table gmid_nmos L=0.13u
+XMCP out o2p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 690 uA at full drive, 173 uA/um, table gmid_pmos L=0.13u, twice the first cut to damp ff_hot
+XMCN out o2n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 700 uA at full drive, table gmid_nmos L=0.13u, kept at half of MCP
 
 * Reset the output and sense its common mode
 XMRN out rst_buf vcm vss sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; L=0.3u for a lower VTH, resets 0.4 pF in 12 ns at ss_cold
@@ -57,6 +57,7 @@ XCM out vcmfb cap_cmim w=3.8u l=3.8u ; 22 fF, with the MT1B gates about half of 
 
 * Estimate the wires
 CWG1 g1 vss 2f ; wire estimate
+CWO1 o1 vss 3f ; wire estimate
 CWO2P o2p vss 3f ; wire estimate
 CWO2N o2n vss 3f ; wire estimate
 CWOUT out vss 5f ; wire estimate
@@ -81,7 +82,7 @@ XIEN en en_bar vdd vss ramp_inv
 
 * Bias
 XMPB vbn en_bar vdd vdd sg13_lv_pmos w=0.5u l=0.75u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 20 uA at full gate drive, also the enable
-XMNB vbn vbn vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; diode, 20 uA/um at VGS 0.54 V, table gmid_nmos L=0.5u
+XMNB vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode, 10 uA/um at VGS 0.46 V so the tails saturate with less headroom, table gmid_nmos L=0.5u
 XMNOFF vbn en_bar vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; grounds vbn while disabled
 
 * Precharge the common-mode feedback

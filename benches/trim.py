@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+# Dead-zone trim search
+
+import concurrent.futures
+import datetime
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/ringadc.toml"
+BENCH = ROOT / "benches/ramp_step.sp"
+RECORD = ROOT / "cal/dz_trim.sp"
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "fs_cold"]
+CODES = range(8)
+LIMITS = {"err_mv": 1.0, "ripple_mv": 0.5, "hold_pp_mv": 0.5, "lin_mv": 5.9, "offset_mv": 23.4}
+SEEDS = 6
+# The corners of the mismatch rows; the others are swept without samples to save run time
+SEED_CORNERS = ["tt", "ff_hot", "fs_cold"]
+JOBS = 4
+# A fallback is ranked on settling alone, because lin_mv at the slow corners is set by the top-plate
+# reset in the testbench and is nearly the same at every code
+SETTLING = ["err_mv", "ripple_mv", "hold_pp_mv"]
+
+
+def deck(code):
+    """The block bench at one trim code, with signoff's models and cells."""
+    body = BENCH.read_text().splitlines()[1:]
+    body = [line for line in body if "cal/dz_trim.sp" not in line]
+    lines = [f"Dead-zone trim search, code {code}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    # A sample run gets trim_code from the header, set by --at
+    if "SIGNOFF_TRIM_CODE" not in os.environ:
+        lines.append(f".param trim_code={code}")
+    lines += [".param trim_b2={floor(trim_code/4)}",
+              ".param trim_b1={floor(trim_code/2) - 2*floor(trim_code/4)}",
+              ".param trim_b0={trim_code - 2*floor(trim_code/2)}"]
+    return "\n".join(lines + body) + "\n"
+
+
+def simulate(code):
+    """Run one code in its own folder and return its figures."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / f"code_{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck(code))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M)
+               if name in LIMITS}
+    missing = [name for name in LIMITS if name not in figures]
+    if result.returncode or missing:
+        sys.exit(f"code {code}: ngspice exited {result.returncode}, missing {missing}, see {folder / 'run.log'}")
+    return figures
+
+
+def passes(figures, share=1.0):
+    return all(figures[name] <= share * limit for name, limit in LIMITS.items())
+
+
+def score(figures):
+    """Worst settling figure as a share of its limit, for a corner where no code passes."""
+    return max(figures[name] / LIMITS[name] for name in SETTLING)
+
+
+def seed_runs(codes, corner):
+    """Run the codes at the six mismatch samples through signoff and return figures by code and sample."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "seeds"
+    command = ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", str(SEEDS),
+               "--at", "trim_code=" + ",".join(str(code) for code in codes), "-j", str(JOBS), "--out", str(folder)]
+    print(" ".join(command), flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    print(result.stdout, flush=True)
+    table = {}
+    for code in codes:
+        for sample in range(1, SEEDS + 1):
+            log = folder / "spec/trim" / f"{corner}_trim_code_{float(code)}_sample_{sample}" / "command.log"
+            text = log.read_text() if log.exists() else ""
+            figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, flags=re.M)
+                       if name in LIMITS}
+            if len(figures) < len(LIMITS):
+                sys.exit(f"code {code} sample {sample}: no figures in {log}")
+            table[(code, sample)] = figures
+            print(f"code {code} sample {sample}: " + format_figures(figures), flush=True)
+    return table
+
+
+def format_figures(figures):
+    return " ".join(f"{figures[name]:.3g}" for name in LIMITS)
+
+
+def read_record():
+    """Per-corner blocks already in the record, keyed by corner."""
+    blocks = {}
+    if not RECORD.exists():
+        return blocks
+    corner = None
+    for line in RECORD.read_text().splitlines():
+        found = re.match(r"\* corner (\w+):", line)
+        if found:
+            corner = found.group(1)
+            blocks[corner] = []
+        elif line.startswith("* end of corner"):
+            corner = None
+        if corner:
+            blocks[corner].append(line)
+    return blocks
+
+
+def write_record(corner, block):
+    blocks = read_record()
+    blocks[corner] = block
+    chosen = {}
+    for name, lines in blocks.items():
+        found = re.match(r"\* corner \w+: code (\d)", lines[0])
+        if found:
+            chosen[name] = int(found.group(1))
+    lines = ["* Dead-zone trim codes by corner",
+             "* Generated by benches/trim.py (make trim), one signoff sim run of the trim bench per corner;",
+             "* each corner's block below names its own run. Do not edit by hand.",
+             "* The sweep bench is benches/ramp_step.sp, the block bench with the real comparator and",
+             "* stage-2 array as loads, on the netlist that signoff supplies. Code 7 is the widest dead zone.",
+             "* A code is accepted when its nominal run and, at tt, ff_hot and fs_cold, all six mismatch",
+             "* samples of the two best codes meet every limit with half of it to spare, and the next narrower",
+             "* code meets the ripple limit, so code 0 is never accepted. Survivors are ranked by lin_mv.",
+             "* Figures per code: err_mv ripple_mv hold_pp_mv lin_mv offset_mv."]
+    for name in CORNERS:
+        if name in blocks:
+            lines += blocks[name] + [f"* end of corner {name}"]
+    default = chosen.get("tt", 0)
+    expression = " : ".join(f"corner_id == {index} ? {chosen.get(name, default)}" for index, name in enumerate(CORNERS))
+    lines += [f".param trim_code = {{{expression} : {default}}}",
+              ".param trim_b2 = {floor(trim_code/4)}",
+              ".param trim_b1 = {floor(trim_code/2) - 2*floor(trim_code/4)}",
+              ".param trim_b0 = {trim_code - 2*floor(trim_code/2)}"]
+    RECORD.write_text("\n".join(lines) + "\n")
+
+
+def search(corner):
+    # Sweep the eight codes
+    print(f"{corner}: sweeping codes 0 to 7 with {BENCH.relative_to(ROOT)}", flush=True)
+    nominal = {}
+    with concurrent.futures.ThreadPoolExecutor(JOBS) as pool:
+        for code, figures in zip(CODES, pool.map(simulate, CODES)):
+            nominal[code] = figures
+            print(f"code {code}: " + format_figures(figures), flush=True)
+
+    # Pick the two best for the mismatch samples
+    def neighbour_ok(code):
+        return code > 0 and nominal[code - 1]["ripple_mv"] <= LIMITS["ripple_mv"]
+
+    fit = [code for code in CODES if passes(nominal[code], 0.5) and neighbour_ok(code)]
+    if len(fit) >= 2:
+        best = sorted(fit, key=lambda code: nominal[code]["lin_mv"])[:2]
+    else:
+        best = (fit + sorted((code for code in CODES if code not in fit), key=lambda code: score(nominal[code])))[:2]
+    print(f"{corner}: best codes {best}", flush=True)
+
+    # Check them against the six samples
+    samples = range(1, SEEDS + 1) if corner in SEED_CORNERS else []
+    seeds = seed_runs(best, corner) if samples else {}
+    accepted = [code for code in best if code in fit
+                and all(passes(seeds[(code, sample)], 0.5) for sample in samples)]
+
+    def worst_lin(code):
+        return max([nominal[code]["lin_mv"]] + [seeds[(code, sample)]["lin_mv"] for sample in samples])
+
+    if accepted:
+        chosen = min(accepted, key=worst_lin)
+        verdict = "accepted"
+    else:
+        chosen = min(best, key=lambda code: max([score(nominal[code])] + [score(seeds[(code, s)]) for s in samples]))
+        verdict = "NO CODE ACCEPTED, the better settling of the two checked"
+
+    # Record the corner
+    run = f"{datetime.date.today()}, {os.environ.get('SIGNOFF_PROCESS', '?')} {os.environ.get('SIGNOFF_VDD', '?')} V " \
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C"
+    block = [f"* corner {corner}: code {chosen}, {verdict}",
+             f"*   run {run}, the netlist that signoff supplied (schematic until the core has a layout)"]
+    for code in CODES:
+        marks = []
+        if code in best and samples:
+            marks.append("checked with the samples")
+        if code in accepted:
+            marks.append("accepted")
+        block.append(f"*   code {code}: " + format_figures(nominal[code]) + (f" ({', '.join(marks)})" if marks else ""))
+    if not samples:
+        block.append("*   no mismatch samples at this corner")
+    for code in best:
+        for sample in samples:
+            block.append(f"*   code {code} sample {sample}: " + format_figures(seeds[(code, sample)]))
+    write_record(corner, block)
+    print(f"{corner}: code {chosen}, {verdict}; wrote {RECORD.relative_to(ROOT)}", flush=True)
+    print(f"chosen_code = {chosen}")
+    print(f"accepted_codes = {len(accepted)}")
+    return bool(accepted)
+
+
+def main():
+    # A sample run checks the one code that --at gives it
+    if "SIGNOFF_TRIM_CODE" in os.environ:
+        code = int(float(os.environ["SIGNOFF_TRIM_CODE"]))
+        figures = simulate(code)
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+        return 0
+    corner = os.environ["SIGNOFF_CORNER"]
+    return 0 if search(corner) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,7 +14,9 @@ Each half contains the following, in signal order:
   `g1` of stage 1. While `az` is high a transmission gate shorts `g1` to the stage-1 output `o1`,
   so CC stores the trip point of stage 1 against VCM.
 - Stage 1, an inverter whose NMOS side is limited by a tail. Part of the tail is biased from the
-  bias voltage `vbn` and part from the common-mode feedback node `vcmfb`.
+  bias voltage `vbn` and part from the common-mode feedback node `vcmfb`. The NMOS of the inverter
+  is wide, so the tail stays in saturation at tt and keeps about 70 mV at ss_cold, and the stage
+  current follows the bias current rather than the trip point of the inverter.
 - Stage 2, a 0.3x copy of stage 1 with its own tail from `vbn`. Because it is a scaled copy, it
   balances at the voltage that the auto-zero stores, at every corner.
 - The dead-zone resistor R_OS (rppd) between the stage-2 PMOS drain `o2p` and the stage-2 NMOS
@@ -32,11 +34,15 @@ stage-2 sampling capacitors.
 The common-mode feedback senses both outputs with a 22 fF cap_cmim each onto `vcmfb`. While `rst`
 is high `vcmfb` is precharged to `vbn` and both outputs sit at VCM. During amplification a rise of
 the output common mode raises `vcmfb`, adds current to both stage-1 tails and pulls both outputs
-down. The loop reduces the common-mode error at the end of the phase by a factor of about two.
+down.
 
-The bias is one PMOS (gate driven by the inverted `en`) feeding one diode-connected NMOS, which
-gives `vbn` at 20 uA. A small NMOS grounds `vbn` while `en` is low, so the core then draws only
-leakage (9 nA at tt). Every control input drives only the gate of the core's own inverter.
+The bias is one PMOS with its gate driven by the inverted `en`, feeding one diode-connected NMOS
+that gives `vbn` at about 20 uA. A small NMOS grounds `vbn` while `en` is low, so the core then
+draws only leakage. The PMOS works at full gate drive, and its current falls at the slow and hot
+corners and rises at the fast ones by less than 2x, which is what the stages need. A bias that
+replicates the stage-1 inverter, or a stage 1 without a tail, would follow the trip-point current
+of an inverter instead, which spreads 3.4x to 11x over the corners (see the design attempts). Every
+control input drives only the gate of the core's own inverter.
 
 ## Ports
 
@@ -55,126 +61,76 @@ leakage (9 nA at tt). Every control input drives only the gate of the core's own
 ## Timing
 
 At 20 MS/s `az` and `rst` rise on edge 19, `az` falls on edge 5, `rst` falls and `amp` rises on
-edge 11, and `amp` falls on edge 18. The amplify phase is 17.5 ns.
-
-At 5 MS/s `en` rises 50 ns before `az` falls. At that time `vbn` is within 0.11% of its final
-value at ss_cold and 0.03% at tt (`benches/bias.sp`). The auto-zero itself is slower, so the first
-conversion after enable still carries part of the stage-1 offset (`lead_shift_mv` in
-`benches/lpsettle.sp`).
+edge 11, and `amp` falls on edge 18. The amplify phase is 17.5 ns. At 5 MS/s `en` rises 50 ns
+before `az` falls, and `vbn` must then be within 1% of its final value.
 
 ## Sizing
 
 | Device | Size | Reason |
 |---|---|---|
 | CC | 18.3 x 18.3 um cap_cmim, 502 fF | kT/C of the auto-zero |
-| MP1, MN1 | 10/0.13 um, 10/0.2 um | 144 uA per half at tt, gm/ID 9, stage gain about 16 |
-| MT1A, MT1B | 5.5/0.5 um, 4.5/0.5 um | Tail, fixed share and common-mode share |
-| MP2, MN2, MT2 | 0.3x stage 1 | Stage 2 balances at the auto-zero point, about 35 uA |
+| MP1 | 12/0.13 um | Sets the trip point, 10 uA/um at VSG 0.58 V at tt |
+| MN1 | 18/0.2 um | 6.6 uA/um at VGS 0.45 V, leaves the tail its headroom |
+| MT1A, MT1B | 6.2/0.5 um, 5/0.5 um | Tail, 5.6x the bias diode, fixed share and common-mode share |
+| MPB, MNB | 0.5/0.75 um, 2/0.5 um | Bias, about 20 uA at tt, the diode at 10 uA/um so the tails saturate at a low VDS |
+| MP2, MN2, MT2 | 0.3x stage 1 | Stage 2 balances at the auto-zero point, about 34 uA at tt |
 | R_OS | rppd 0.5 um wide, 2.1 kOhm fixed plus 8, 4 and 2 kOhm trim segments | Dead zone |
-| MCP, MCN | 2/0.13 um, 1/0.13 um | About 350 uA each at full drive |
+| MCP, MCN | 4/0.13 um, 2/0.13 um | About 700 uA each at full drive, twice the first cut to damp ff_hot |
 | Reset and auto-zero switches | L = 0.3 um | Lower threshold, they must conduct at mid-rail at ss_cold |
-| Series R_OS switch | 4/0.13 um NMOS and PMOS | Wide so that R_OS stays linear in amplification |
+| Series R_OS switch | 4/0.13 um NMOS and PMOS | Opens R_OS outside amplification |
 
-Estimated wire loads are explicit capacitors on `g1`, `o2p`, `o2n`, `out` and `vcmfb`.
+The sizes come from the gm/ID and on-resistance tables in `doc/tables/`. Estimated wire loads are
+explicit capacitors on `g1`, `o1`, `o2p`, `o2n`, `out` and `vcmfb`.
 
 ## Dead-zone trim
 
-A trim bit at 1 inserts its segment into R_OS and a bit at 0 bypasses it with an NMOS switch.
-Code 7 is therefore the widest dead zone (about 16 kOhm) and code 0 the narrowest (the 2.1 kOhm
-fixed part plus the switch resistance). A wider dead zone is more stable and settles more slowly.
-The codes used at each corner are listed with the results below.
+A trim bit at 1 inserts its segment into R_OS and a bit at 0 bypasses it with an NMOS switch whose
+gate is at VDD. Code 7 is therefore the widest dead zone and code 0 the narrowest. Note that the
+steps are not binary. The resistor chain sits between 0.4 and 0.8 V, where a bypass switch still has
+several kOhm (18 to 26 kOhm um at VGS 0.5 to 0.55 V, tables ron_nmos_tt and ron_nmos_ss_cold), so
+the switches set much of the dead zone of the low codes, most of all at the slow corners. A wider
+dead zone is not always more stable either, because R_OS is also the only pull-up of `o2n`.
+
+The code for each corner is therefore found by simulation. `make trim` runs the trim search
+(`benches/trim.py`) through `signoff sim` at each corner, one corner at a time, and rewrites
+`cal/dz_trim.sp`, which every converter bench includes. The search sweeps the eight codes with the
+block testbench, checks the two best codes at tt, ff_hot and fs_cold against the six mismatch
+samples, and accepts a code only if its nominal run and every sample meet every limit with half of
+it to spare and the next narrower code meets the ripple limit. Code 0 has no narrower neighbour and
+is never accepted. The survivors are ranked by `lin_mv`. The search takes the samples from signoff
+itself: it calls `signoff sim signoff/ringadc.toml trim --samples 6 --at trim_code=A,B`, and in
+each of those runs signoff supplies the mismatch models and the sample's seed in
+`$SIGNOFF_HEADER` (and `SIGNOFF_SEED`) and the code in `SIGNOFF_TRIM_CODE`. The record names each
+corner's run and lists every figure it used.
 
 ## Results
 
-### Block testbench
+RESULTS_PLACEHOLDER
 
-The testbench `benches/ramp_step.sp` is run with
-`signoff sim signoff/ringadc.toml ramp_step --corner CORNER --at trim_code=CODE` on the schematic
-with estimated wire loads. It loads each half with a 32-unit stage-1 array driven through 100 Ohm,
-Cf, 0.2 pF for the comparator input pair, 20 fF of wire, a top-plate reset switch, and 0.35 pF of
-stage-2 array behind its sampling switch. It amplifies residues of +0.75, -0.75, +0.375, 0 and
--0.375 V in five consecutive conversions and holds one more amplification for 100 ns. One run
-takes under a minute. With the 0.2 pF comparator load it predicts the full-chain ranking of the
-trim codes, and its error figures lie within a factor of about three of the full chain.
+## Design attempts
 
-`err_mv` by trim code, with `idd_ua` at code 0:
+Every attempt below was run on the schematic with estimated wire loads. Unless a row says
+otherwise the figures come from the block testbench (`signoff sim signoff/ringadc.toml ramp_step
+--corner CORNER --at trim_code=CODE`, with the loads described under Results) at code 0, as
+`err_mv` (and `hold_pp_mv` where a limit cycle showed). The currents are the whole core's supply
+current in auto-zero from an operating point at each corner.
 
-| Corner | Code 0 | Code 1 | Code 2 | Code 3 | idd_ua |
-|---|---|---|---|---|---|
-| tt | 0.060 | 0.66 | 0.64 | | 329 |
-| ss_hot | 2.8 | 2.1 | 1.9 | 0.64 | 200 |
-| ss_cold | 3.8 | 4.6 | 5.2 | 5.6 | 153 |
-| ff_hot | 0.008 | 0.17 | 0.74 | 14 (limit cycle) | 499 |
-| fs_cold | 0.046 | 0.034 | 0.076 | 0.52 | 384 |
-
-`cm_err_mv` stays below 16 mV at every corner and code.
-
-### Full chain
-
-These figures come from `benches/settle.sp`, `benches/bias.sp` and `benches/lpsettle.sp`, which
-instantiate the whole converter. The trim code is given with `--at trim_code=CODE`.
-
-| Corner | Trim code | settle err_mv | settle ripple_mv | hold_pp_mv |
+| Attempt | Change against the previous core | Current in auto-zero | Block testbench figures | Finding |
 |---|---|---|---|---|
-| tt | 0 | 0.17 | 0.17 | 0.0008 |
-| tt | 1 | 1.16 | 1.16 | 0.0001 |
-| ss_hot | 1 | 0.55 | 0.54 | |
-| ss_hot | 3 | 0.63 | 0.61 | |
-| ss_cold | 0 | 1.59 | 1.55 | |
-| ss_cold | 1 | 1.64 | 1.60 | |
-| ff_hot | 0 | 0.014 | 0.014 | 0.0007 |
-| fs_cold | 1 | 0.026 | 0.025 | 0.0016 |
-
-| Corner | Trim code | bias err_pct | bias err50_pct | bias cm_err_mv | lpsettle err_mv | lpsettle ripple_mv | lead_shift_mv |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.026 | 0.026 | 17.5 | 0.054 | 0.053 | 1065 |
-| ss_cold | 0 | 0.028 | 0.11 | 56.9 | 1.28 | 1.27 | 1119 |
-
-The targets are 1 mV for `err_mv`, 0.5 mV for `ripple_mv` and `hold_pp_mv`, 1% for the bias
-errors and 20 mV for `cm_err_mv`. Use code 0 at tt, ss_cold and ff_hot, code 1 at ss_hot and
-fs_cold. The core then meets the settling targets at tt, ff_hot and fs_cold. It misses the ripple
-target at ss_hot and both settling targets at ss_cold. At ss_cold the common mode at the end of the
-first amplify phase after enable is 57 mV from VCM, and it is below 11 mV from the second phase on.
-
-Note that the first amplification after power-up does not reach the right residue in most of
-these runs. In `benches/lpsettle.sp` at code 0 it ends near -0.3 V against +0.77 V for the settled
-conversion, so `lead_shift_mv` exceeds 1 V at tt and ss_cold (30 mV at tt with code 1). The first
-residue of `benches/settle.sp` shows the same at code 0 (tt, ss_cold), code 1 (ss_cold, fs_cold) and
-code 3 (ss_hot), but not at tt with code 1 or at ff_hot with code 0. Because the wrong value is
-reached and then held, `err_mv` does not show it. Every later conversion is correct. These full-chain
-runs start the transient from zero initial conditions (`uic`), so every floating node, including
-CC and the bootstrap capacitors, starts uncharged. The cause has not been isolated between that
-start and the ring amplifier, so check the first conversion after power-up before you rely on the
-code-0 setting.
-
-### Slow corners
-
-At ss_cold the stage-1 tail is left with about 40 mV during auto-zero (0.1 V at tt), so it is in
-triode and the stage-1 current (64 uA per half against 147 uA at tt) is set by the trip point of
-the inverter itself, not by `vbn`. In the first amplify phase at ss_cold the differential output
-overshoots by about 17%, undershoots and then creeps with a time constant of about 2.3 ns while
-`o2p` and `o2n` drift together. The following sizings were simulated in the block testbench and
-are not used:
-
-| Change | tt err_mv (code) | ss_cold err_mv (code) | Finding |
-|---|---|---|---|
-| MN1, MN2 at L = 0.3 um | 0.63 (0) | 1.68 (1) | Lower NMOS threshold gives the tail headroom |
-| As above, tails and MNB 1.5x wider | 3.5 to 4.9 (0 to 3) | 0.42 (1) | Rings at tt with every code, limit cycle at codes 1 to 3 |
-| Tails and MNB 1.5x wider, L = 0.2 um | 0.16 (0) | 4.6 (0) | Tail width alone does not help |
-| Stage 2 at 0.5x of stage 1 | | 2.3 (0) | 4 mV limit cycle at ss_cold |
-| MN1, MN2 at L = 0.3 um, MCP and MCN 1.5x | | 1.9 (0) | Output size is not the limit |
-
-The tail headroom at ss_cold is set by the stage-1 NMOS threshold, not by the tail size. Every
-change that restores the stage-1 current at ss_cold also raises the loop speed at tt beyond what the
-dead-zone trim can damp. Note that a wider dead zone does not damp this loop. Code 3 gives a limit
-cycle at ff_hot, probably because `o2n` is pulled up only through R_OS, so a large R_OS adds a pole
-at the gates of MCN. A trim that moves the stage currents with the corner, not only R_OS, is needed
-to meet ss_cold without breaking tt.
-
-The gain error against an ideal gain of 16 is about -0.9% at tt, -2.0% at ff_hot, -0.8% at fs_cold
-and -2.5% at ss_hot and ss_cold. It comes from the finite loop gain and is removed by the backend
-weight fit.
-
-Note that the output common-mode error is dominated by the charge that the stage-1 top-plate
-switch injects when `smpe` falls. Each millivolt on the top plates moves the output common mode by
-about 20 mV before the common-mode feedback and about 10 mV after it.
+| First cut | | 143 uA at ss_cold to 454 uA at ff_hot (3.2x) | tt 0.17, ss_cold 0.68 (lin_mv 11.3), ff_hot 0.013 | Tail in triode at ss_cold (39 mV), current set by the inverter there |
+| First cut, settle bench | | | settle, code 0: ss_cold 1.76 (lin_mv 0.69), ss_hot 0.53 (ripple_mv 0.52) | The settle bench sees a slower ss_cold than the block testbench |
+| Bias choice | Operating points of two-transistor references alone | Inverter with input and output shorted: 3.4x (both L = 0.5 um) to 11.4x (both 0.13 um); full-drive PMOS into an NMOS diode: 1.7x (L = 0.5 um) to 2.0x (0.13 um) | | A replica of the stage-1 inverter, or a stage 1 without a tail, cannot stay within 2x, so the full-drive PMOS bias stays |
+| 1 | MP1 12/0.2 um, MN1 20/0.3 um, tails 5x a 4 um diode, stage 2 0.3x | 172 to 314 uA (1.8x) | tt 10.4, ss_cold 1.83 (lin_mv 11.6), ff_hot 32 with hold_pp_mv 21.8 | Higher stage-1 gain rings at tt and limit-cycles at ff_hot |
+| 2 | 1 with stage 2 without its tail | | tt hold_pp_mv 8.5, ff_hot hold_pp_mv 9.8, cm_err_mv up to 132 | Stage 2 no longer balances at the auto-zero point |
+| 3 | 1 with a PMOS beside each trim bypass | | tt 110, ss_cold 36, ff_hot 299 | The real code-0 dead zone is far narrower than the first cut's |
+| 4 | First-cut MP1, MN1 20/0.3 um, tails 5x a 4 um diode, stage 2 0.3x (30 uA) | 174 to 320 uA (1.8x) | tt 0.32, ss_hot 1.98, ss_cold 2.84, ff_hot 2.19 (2.25, 2.74 and 9.3 at codes 1, 2 and 4), fs_cold 0.98 (0.22 at code 1) | Less stage current than the first cut at ff_hot, rings there at every code |
+| 5 | 4 with a PMOS beside each first-cut bypass (2 to 4 um), then 6/4 um transmission gates and an 8/4 um series switch | | tt 23.9 and 22.1 (31.8 at code 2), ss_cold 1.07 and 10.9, ff_hot 41.5 at code 2 | As 3 |
+| 6 | 4 with twice the stage-2 tail, MN2 6/0.3 or 3/0.2 um | | tt hold_pp_mv 27.2 or tt 3.96 with ff_hot 0.38 and cm_err_mv 58 | More stage-2 current widens the dead zone and detunes the common mode |
+| 7 | 4 with stage 2 at 0.5x and R_OS at 0.6x, or R_OS at 0.5x alone | | tt 12.8, ff_hot 1.82, or tt 2.16, ff_hot 4.92 | A narrower R_OS rings at both corners |
+| 8 | 4 with the tails 7x and 6x a 2 um diode | 199 to 395 uA at 7x (2.0x) | 7x: tt 10.9, ff_hot 0.68. 6x: tt 1.20, ff_hot 1.60 | More current damps ff_hot and rings at tt |
+| 9 | 8 (6x) with R_OS of 5 kOhm plus 5, 2.5 and 1.25 kOhm segments and 8 um transmission-gate bypasses | | tt 37.5 (12.7 at code 3), ss_cold 8.4 and ff_hot 9.3 at code 3; a 20% common-mode share or 11 fF sense capacitors 13.1 and 6.6 at tt, code 3 | An rppd-dominated R_OS rings at every corner |
+| 10 | First cut with MN1 15/0.2 um, tails 7x a 1 um diode | 146 to 339 uA (2.3x) | tt 0.22, ss_hot 1.11, ss_cold 0.98, ff_hot 0.45, fs_cold 0.13 | Close to the first cut's settling, current spread still over 2x |
+| 11 | 10 with MP1 12/0.13 um, MN1 18/0.2 um, tails 5.6x a 2 um diode | 161 to 314 uA (1.95x) | tt 0.21, ff_hot 1.34 (1.70, 1.45, 5.55 and 4.73 at codes 1, 2, 4 and 6) | Within 2x, rings at ff_hot |
+| 12 | 11 with stage 2 at 0.45x | | tt hold_pp_mv 24, ff_hot 1.90 | As 6 |
+| 13 | 11 with the output devices at 0.5x, 1.5x, 2x and 3x the first cut | as 11 | 0.5x: tt 11.6, ff_hot 3.67. 1.5x: tt 0.47, ff_hot 0.60. 2x: tt 0.32, ss_hot 3.65 (1.67, 0.66 and 1.84 at codes 1, 2 and 4), ss_cold 0.29, ff_hot 0.39 (ripple_mv 0.64), fs_cold 0.16. 3x: tt 0.29, ss_cold 0.53, ff_hot 0.55 (ripple_mv 1.18), fs_cold 0.27 | 2x is the core described here, with a 3 fF wire estimate added on `o1` |
+| Testbench check | First cut with 20 um top-plate switches in the testbench | | ss_cold 0.68 with lin_mv 0.16 instead of 11.3 | The slow-corner lin_mv of the testbench comes from the top-plate reset, not from the core |
