@@ -19,7 +19,7 @@ LIMITS = {"err_mv": 1.0, "ripple_mv": 0.5, "hold_pp_mv": 0.5, "lin_mv": 5.9, "of
 SEEDS = 6
 # The corners of the mismatch rows; the others are swept without samples to save run time
 SEED_CORNERS = ["tt", "ff_hot", "fs_cold"]
-JOBS = 4
+JOBS = int(os.environ.get("TRIM_JOBS", "4"))
 # A fallback is ranked on settling alone, because lin_mv at the slow corners is set by the top-plate
 # reset in the testbench and is nearly the same at every code
 SETTLING = ["err_mv", "ripple_mv", "hold_pp_mv"]

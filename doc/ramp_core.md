@@ -105,7 +105,106 @@ corner's run and lists every figure it used.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+All figures in this section are schematic simulations with estimated wire loads, made on
+2026-12-20 with the core described above.
+
+### Current
+
+The core's supply current in auto-zero (`az`, `rst` and `en` high, `amp` low, both inputs at VCM)
+comes from an operating point of the core alone with each corner's models. Stage 2 and the output
+devices draw no static current in this phase.
+
+| Corner | Supply current (uA) | Stage-1 tail VDS (mV) | vbn (mV) |
+|---|---|---|---|
+| tt | 259 | 201 | 458 |
+| ss_hot | 170 | 170 | 448 |
+| ss_cold | 161 | 79 | 497 |
+| ff_hot | 314 | 399 | 404 |
+| fs_cold | 298 | 203 | 454 |
+
+The current stays within 1.95x from ss_cold to ff_hot and under 350 uA at tt. The bias and both
+stage-1 tails take it, about 20 uA and 120 uA per half at tt. At ss_cold the tail is close to the
+edge of saturation.
+
+### Block testbench
+
+The block testbench `benches/ramp_step.sp` is run with
+`signoff sim signoff/ringadc.toml ramp_step --corner CORNER --at trim_code=CODE`. It loads each half
+with a 32-unit stage-1 array driven through 100 Ohm, Cf, the idle stage-1 comparator (a
+`strongarm` instance on the top plates), 20 fF of wire, a top-plate reset switch of the same size
+as cdac1's, and a `cdac2` instance on the outputs holding the code 100000. It walks the stage-1
+bottom plates through the SAR search of residues +0.75, -0.75, +0.375, 0 and -0.375 V in five
+consecutive conversions and holds one more amplification for 100 ns. It prints `err_mv`,
+`ripple_mv`, `hold_pp_mv`, `lin_mv` and `offset_mv` exactly as the settle bench does, and reads its
+trim code from `cal/dz_trim.sp`. One run takes about 1.5 minutes alone.
+
+The trim search (`make trim`) swept every code at every corner with this testbench. The table gives
+the code that it recorded and that code's figures. No code met the acceptance rule at any corner.
+
+| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.394 | 0.4 | 8.67e-05 | 0.266 | 0.0177 |
+| ss_hot | 2 | 0.964 | 1.57 | 0.00102 | 13.8 | 0.954 |
+| ss_cold | 0 | 0.411 | 0.409 | 1.11e-05 | 13.5 | 0.977 |
+| ff_hot | 1 | 0.637 | 0.87 | 0.00131 | 0.351 | 0.0143 |
+| fs_cold | 0 | 0.211 | 0.359 | 7.03e-05 | 0.114 | 0.00125 |
+
+At ss_hot and ss_cold `lin_mv` is 13 to 14 mV at every code, and the zero residue sits about 14 mV
+below zero. It comes from the top-plate reset, not from the core: with 20 um top-plate switches in
+the testbench the first cut gave 0.16 mV at ss_cold instead of 11.3 mV. When tracking starts the
+bottom plates jump from the last SAR level to the new input and kick the top plates by up to 0.34 V,
+and the 5/0.3 um gates leave about 3 mV of it after 15 ns at the slow corners. The settle bench
+holds one stage-1 code, so its bottom plates barely move and it cannot show this.
+
+Mismatch, six samples each, in the same testbench:
+
+| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.241 to 1 | 0.257 to 0.994 | 2.57e-05 to 0.00105 | 0.245 to 0.324 | 4.53 to 14.6 |
+| tt | 2 | 0.57 to 2.33 | 0.634 to 2.31 | 2.06e-05 to 0.00105 | 0.21 to 0.471 | 4.07 to 14.9 |
+| ff_hot | 0 | 0.505 to 1.77 | 0.579 to 2.07 | 0.0032 to 0.0551 | 0.349 to 0.515 | 1.45 to 26.8 |
+| ff_hot | 1 | 0.522 to 1.79 | 0.827 to 1.94 | 0.00302 to 0.0546 | 0.309 to 0.481 | 1.83 to 26.7 |
+| fs_cold | 0 | 0.113 to 0.981 | 0.22 to 0.988 | 0.000114 to 0.000937 | 0.111 to 0.148 | 7.33 to 14.5 |
+| fs_cold | 1 | 0.136 to 1.38 | 0.349 to 1.38 | 9.69e-05 to 0.000924 | 0.0879 to 0.124 | 7.01 to 14.4 |
+
+At tt code 0 keeps `err_mv` at or under 1.0 mV in every sample (sample 6 at the limit), but samples
+1 and 6 ripple by 0.55 and 0.99 mV. At ff_hot one
+sample of each code reaches 1.8 mV and every sample rings above 0.5 mV of ripple, and at fs_cold
+one sample of code 1 reaches 1.4 mV. The offset of the fitted line reaches 26.8 mV at ff_hot, more
+than the 23.4 mV of the nominal row.
+
+### Full chain
+
+These figures come from `benches/settle.sp` and `benches/bias.sp`, which instantiate the whole
+converter, run with `signoff sim signoff/ringadc.toml BENCH --corner CORNER --samples 0` and the codes
+of `cal/dz_trim.sp`.
+
+| Corner | Code | settle err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | bias err_pct | err50_pct | cm_err_mv |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.32 | 0.33 | 0.0005 | 0.14 | 0.051 | 0.029 | 0.030 | 7.7 |
+| ss_hot | 2 | 2.72 | 2.67 | 0.0012 | 1.02 | 0.41 | 0.032 | 0.022 | 39.8 |
+| ss_cold | 0 | 0.77 | 0.75 | 0.001 | 0.84 | 0.079 | 0.082 | 0.027 | 47.0 |
+| ff_hot | 1 | 0.49 | 0.65 | 0.0006 | 0.29 | 0.034 | 0.039 | 0.038 | 10.3 |
+| fs_cold | 0 | 0.25 | 0.31 | 0.0008 | 0.10 | 0.031 | 0.016 | 0.018 | 12.5 |
+
+The limits are 1 mV for `err_mv`, 0.5 mV for `ripple_mv` and `hold_pp_mv`, 5.9 mV for `lin_mv`,
+23.4 mV for `offset_mv`, 1% for the bias errors and 20 mV for `cm_err_mv`.
+
+The core meets every settling row at tt and fs_cold, `residue_settle` also at ss_cold and ff_hot,
+and `ramp_stability`, `residue_linearity`, `residue_offset`, `bias_startup` and `bias_startup_lead`
+at every corner. It misses `residue_ripple` at ss_cold (0.75 mV) and ff_hot (0.65 mV), both settling
+rows at ss_hot, where it rings at every code of the block testbench, and `cmfb_startup` at ss_hot
+and ss_cold (40 and 47 mV), on the first amplify phase after enable. The bias bench has no hold
+phase yet, so its first conversion samples through uncharged bootstrap capacitors.
+
+The settle bench was not run with mismatch for this core, and neither were `lpsettle`, `dc16` and
+`convert`.
+
+The trim-polarity fault (`tests/faults/trim_polarity.patch`) turns the ff_hot code 1 into code 6.
+On a patched copy, settle at ff_hot gives `err_mv` 4.86, `ripple_mv` 4.80 and `hold_pp_mv` 0.0007,
+so it fails `residue_settle` and `residue_ripple` but not `ramp_stability`, its target. No code of
+this core holds a limit cycle at ff_hot in the block testbench (at most 0.0017 mV of hold ripple),
+with the segments shorted or inserted.
 
 ## Design attempts
 
