@@ -197,8 +197,11 @@ rows at ss_hot, where it rings at every code of the block testbench, and `cmfb_s
 and ss_cold (40 and 47 mV), on the first amplify phase after enable. The bias bench has no hold
 phase yet, so its first conversion samples through uncharged bootstrap capacitors.
 
-The settle bench was not run with mismatch for this core, and neither were `lpsettle`, `dc16` and
-`convert`.
+With the six mismatch samples at tt (`signoff sim signoff/ringadc.toml settle --corner tt`) the
+settle bench gives `err_mv` 0.17 to 0.54, `ripple_mv` 0.19 to 0.53 (sample 2 over the 0.5 mV limit),
+`hold_pp_mv` up to 0.048, `lin_mv` 0.13 to 0.20 and `offset_mv` 1.0 to 30.5. The settle bench was not
+run with mismatch at ff_hot and fs_cold, and `lpsettle`, `dc16` and `convert` were not run for this
+core.
 
 The trim-polarity fault (`tests/faults/trim_polarity.patch`) turns the ff_hot code 1 into code 6.
 On a patched copy, settle at ff_hot gives `err_mv` 4.86, `ripple_mv` 4.80 and `hold_pp_mv` 0.0007,
