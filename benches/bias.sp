@@ -30,8 +30,11 @@ Rinp inps vinp 50
 Rinn inns vinn 50
 
 * Enable and four fast conversions
+* smp starts low for one hold phase, because the bootstrap capacitors charge only in hold.
+.param thold0 = 15n
 Vens ens 0 pulse(0 {vdd} {ten} {tedge} {tedge} 1u 2u 1)
-Vsmps smps 0 pulse({vdd} 0 {tfirst+6*tclk} {tedge} {tedge} {13*tclk-tedge} {tconv} 4)
+Vsmp0 smp0 0 pulse({-vdd} 0 {thold0} {tedge} {tedge} 1u 2u 1)
+Vsmps smps smp0 pulse({vdd} 0 {tfirst+6*tclk} {tedge} {tedge} {13*tclk-tedge} {tconv} 4)
 Vsmpes smpes 0 pulse({vdd} 0 {tfirst+5*tclk} {tedge} {tedge} {14*tclk-tedge} {tconv} 4)
 Vazs azs 0 pulse({vdd} 0 {tfirst+5*tclk} {tedge} {tedge} {14*tclk-tedge} {tconv} 4)
 Vrsts rsts 0 pulse({vdd} 0 {tfirst+11*tclk} {tedge} {tedge} {8*tclk-tedge} {tconv} 4)

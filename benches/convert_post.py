@@ -11,9 +11,12 @@ sys.path.insert(0, str(ROOT))
 
 from ringadc.backend import bestfit_with_delay, worst  # noqa: E402
 from ringadc.conversions import VECTORS, read_conversions  # noqa: E402
+from ringadc.sinefit import sine_fit, sndr_db  # noqa: E402
 from ringadc.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 SMPE = "v(xadc.xdac1.smpet)"
+FAST_TONE = 20e6 * 7 / 16
+SLOW_TONE = 5e6 * 3 / 8
 
 
 def main():
@@ -50,6 +53,16 @@ def main():
         print(f"sample at {instant * 1e9:8.3f} ns: input {level:+.5f} V, code {code:4.0f}, error {error:+.2f} LSB")
     print(f"aperture_ps = {delay * 1e12:.1f}")
     print(f"max_err_lsb = {abs(worst(errors)):.4f}")
+
+    # Fit a sine to the codes alone
+    tone = SLOW_TONE if low_power else FAST_TONE
+    (a, b, offset, fitted), residual = sine_fit(taken, codes, tone)
+    print(f"sine fit: amplitude {np.hypot(a, b):.2f} LSB, offset {offset:.2f}, "
+          f"frequency {fitted / 1e6:.4f} MHz")
+    for instant, code, error in zip(taken, codes, residual):
+        print(f"sample at {instant * 1e9:8.3f} ns: code {code:4.0f}, sine-fit error {error:+.2f} LSB")
+    print(f"fit_rms_lsb = {np.sqrt(np.sum(residual ** 2) / (residual.size - 4)):.4f}")
+    print(f"sndr_db = {sndr_db(taken, codes, tone):.2f}")
 
 
 if __name__ == "__main__":

@@ -30,7 +30,8 @@ Rinn inns vinn 50
 * Clock and reset
 * Rising clock edges fall at 1.25 ns + k x 2.5 ns; reset releases at 5 ns, so the sequencer's
 * first conversion starts on the edge at 11.25 ns. Reset starts high for a moment because the
-* model's outputs stay at zero until it sees an edge.
+* model's outputs stay at zero until it sees an edge. smp is low until that edge, which gives the
+* bootstrap capacitors 11.25 ns of hold before the first sample.
 Vclk clks 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Vrstn rstns 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0 5n 0 {5n+tedge} {vdd})
 

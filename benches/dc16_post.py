@@ -13,6 +13,7 @@ from ringadc.waveform import read_wrdata  # noqa: E402
 
 TCONV = 50e-9
 PLANNED = 30
+SETTLE = range(0, 2)
 CAL = range(2, 14)
 DC = range(14, 30)
 
@@ -29,6 +30,13 @@ def main():
     results = read_conversions(wave)
     check_count(results, PLANNED)
     print(f"read {len(results)} conversions")
+
+    # Show the conversions taken while the bias settles
+    for index in SETTLE:
+        result = results[index]
+        print(f"settling conversion {index}: input {input_of(wave, index):+.6f} V, "
+              f"D1 {result['raw1']} D2 {result['raw2']} code {result['code']}, "
+              f"{'valid' if result['valid'] else 'flagged'}")
 
     # Fit the stage-1 weight
     pairs = []

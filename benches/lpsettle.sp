@@ -30,8 +30,11 @@ Rinp inps vinp 50
 Rinn inns vinn 50
 
 * Enable from off, then two conversions
+* smp starts low for one hold phase, because the bootstrap capacitors charge only in hold.
+.param thold0 = 15n
 Vens ens 0 pulse(0 {vdd} {ten} {tedge} {tedge} 1u 2u 1)
-Vsmp1 smpa 0 pulse({vdd} 0 {tone+6*tclk} {tedge} {tedge} {13*tclk-tedge} 1u 1)
+Vsmp0 smp0 0 pulse({-vdd} 0 {thold0} {tedge} {tedge} 1u 2u 1)
+Vsmp1 smpa smp0 pulse({vdd} 0 {tone+6*tclk} {tedge} {tedge} {13*tclk-tedge} 1u 1)
 Vsmp2 smps smpa pulse(0 {-vdd} {ttwo+6*tclk} {tedge} {tedge} {13*tclk-tedge} 1u 1)
 Vsmpe1 smpea 0 pulse({vdd} 0 {tone+5*tclk} {tedge} {tedge} {14*tclk-tedge} 1u 1)
 Vsmpe2 smpes smpea pulse(0 {-vdd} {ttwo+5*tclk} {tedge} {tedge} {14*tclk-tedge} 1u 1)
@@ -65,7 +68,7 @@ Rt0 t0s trim0 100
 Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 + az rst amp en smp2 high low low low low low low trim2 trim1 trim0 c1p c1n c2p c2n vdd 0 ringadc
 
-.save v(xadc.outp) v(xadc.outn)
+.save v(xadc.outp) v(xadc.outn) v(vcm)
 
 .csparam tone = {tone}
 .csparam ttwo = {ttwo}
@@ -92,8 +95,18 @@ let tend2 = ttwo + 18*tclk - 50p
 meas tran vend2 find vres at=$&tend2
 let shift = abs(vend1 - vend2)*1000
 
+* output common mode at the end of both amplify phases
+let vcmo = (v(xadc.outp) + v(xadc.outn))/2 - v(vcm)
+meas tran cm1 find vcmo at=$&tend
+meas tran cm2 find vcmo at=$&tend2
+let cm1mv = abs(cm1)*1000
+let cm2mv = abs(cm2)*1000
+echo "first amplify phase ends with the common mode $&cm1mv mV from VCM, the settled one $&cm2mv mV"
+let cmmax = max(cm1mv, cm2mv)
+
 echo "err_mv = $&err"
 echo "ripple_mv = $&rip"
 echo "lead_shift_mv = $&shift"
+echo "cm_err_mv = $&cmmax"
 .endc
 .end

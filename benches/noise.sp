@@ -35,8 +35,15 @@ Rt2 t2s trim2 100
 Rt1 t1s trim1 100
 Rt0 t0s trim0 100
 
+* Stage 2 is held in tracking (smp2 high), because its top plates float while it converts and the
+* operating point then has no solution. The ring amplifier sees the same load either way.
 Xadc vinp vinn vrefp vrefn vcm high high high low low low low low
-+ high high low high low high low low low low low low trim2 trim1 trim0 c1p c1n c2p c2n vdd 0 ringadc
++ high high low high high high low low low low low low trim2 trim1 trim0 c1p c1n c2p c2n vdd 0 ringadc
+
+* Seed the idle comparator latches
+* The set-reset latch of an idle StrongARM holds either state, and without a seed the operating
+* point settles with both outputs at mid-rail. The nodeset only picks a state for the iteration.
+.nodeset v(xadc.xcmp1.q)=0 v(xadc.xcmp1.qb)=1.2 v(xadc.xcmp2.q)=0 v(xadc.xcmp2.qb)=1.2
 
 .control
 * Integrate from 1 MHz: slower noise is the same at the auto-zero and at the end of amplification,

@@ -40,4 +40,9 @@ Xdlo mid dis vss vss sg13_lv_nmos w=4u ng=2 l=0.13u ad=0.68p as=1.36p pd=4.68u p
 Xmid mid dis vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds mid at VDD while tracking, so Xdhi sees only Vin
 Xcm vss mid vss vss sg13_lv_nmos w=3u l=0.5u ad=1.02p as=1.02p pd=6.68u ps=6.68u ; holds mid against the dis edge coupled through Xdlo and Xmid
 
+* Wire loads
+Cwt cbt vss 3f ; wire estimate, top-plate strap to Xchg and Xtop
+Cwb cbb vss 5f ; wire estimate, bottom-plate strap to Xbot, Xrel, Xinb, Xxon and Xxbt
+Cwg gate vss 4f ; wire estimate, boosted gate along the four fingers of Xsw and the drive devices
+
 .ends bootsw

@@ -7,6 +7,8 @@ def sndr_db(samples, signal_bin=None, leakage=0):
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or samples.size < 8:
         raise ValueError("an SNDR needs a one-dimensional record of 8 samples or more")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("the record holds a NaN or an infinite value")
     power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
     power[0] = 0
     if signal_bin is None:

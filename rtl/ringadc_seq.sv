@@ -87,8 +87,8 @@ module ringadc_seq (
   endfunction
 
   // Count cycles and take the mode pins at the boundary
-  // Reset lands in the boundary cycle of a 20 MS/s conversion, so tracking
-  // simply continues into the first conversion after the release.
+  // Reset lands in the boundary cycle of a 20 MS/s conversion, so the first
+  // conversion after the release starts tracking on its first edge.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       count        <= FAST_LAST;
@@ -111,9 +111,11 @@ module ringadc_seq (
   // Register the phases
   // The boundary cycle still belongs to the old mode, so en falls there after
   // a slow conversion and changes with the new mode one edge later.
+  // smp is held low in reset, because the bootstrap capacitors charge only in
+  // hold; the first conversion then tracks from the first edge after release.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      smp         <= 1'b1;
+      smp         <= 1'b0;
       smpe        <= 1'b1;
       az          <= 1'b1;
       rst         <= 1'b1;

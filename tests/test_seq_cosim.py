@@ -25,7 +25,7 @@ DELAY_MIN = 0.20e-9
 DELAY_MAX = 0.32e-9
 
 RISING_EDGE_TIMES = {
-    "smpe_fall_1": 8, "az_fall_1": 8, "smp_fall_1": 9, "smp2_rise_1": 9,
+    "smp_rise_0": 3, "smpe_fall_1": 8, "az_fall_1": 8, "smp_fall_1": 9, "smp2_rise_1": 9,
     "rst_fall_1": 14, "amp_rise_1": 14, "amp_fall_1": 21, "smp2_fall_1": 21,
     "rst_rise_1": 22, "az_rise_1": 22, "smpe_rise_1": 22, "smp_rise_1": 22,
     "smp_fall_2": 29, "done_rise_1": 27, "done_rise_3": 67,

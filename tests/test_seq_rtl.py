@@ -76,3 +76,15 @@ def test_reset_test_catches_a_missing_reset(tmp_path):
     wrong = tmp_path / "ringadc_seq.sv"
     wrong.write_text(source.replace(reset_line, ""))
     assert reset_test(tmp_path, wrong) > 0
+
+
+def test_bench_catches_smp_high_in_reset(tmp_path):
+    # Hold smp high in reset in a copy and expect the reset checks to fail
+    source = SEQUENCER.read_text()
+    held = "      smp         <= 1'b0;\n"
+    assert source.count(held) == 1
+    wrong = tmp_path / "ringadc_seq.sv"
+    wrong.write_text(source.replace(held, "      smp         <= 1'b1;\n"))
+    passed, failed, output = run_bench(wrong, tmp_path)
+    assert failed > 0
+    assert re.search(r"^reset: \d+ passed, [1-9]\d* failed$", output, re.MULTILINE)

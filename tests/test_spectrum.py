@@ -31,3 +31,10 @@ def test_halved_noise_moves_by_six_db():
 def test_short_record_fails():
     with pytest.raises(ValueError):
         sndr_db([1.0, 2.0])
+
+
+def test_nan_input_fails():
+    samples = np.sin(2 * np.pi * 5 * np.arange(64) / 64)
+    samples[7] = np.nan
+    with pytest.raises(ValueError):
+        sndr_db(samples)

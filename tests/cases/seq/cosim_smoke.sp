@@ -66,7 +66,9 @@ let raw2v = ((raw2_5 gt half) * 32 + (raw2_4 gt half) * 16 + (raw2_3 gt half) * 
 let validv = valid gt half
 
 * Time the phases of the first conversion
-* Outputs read zero until the first clock edge, so rises are timed from 10 ns.
+* Outputs read zero until the first clock edge, so rises are timed from 10 ns. smp is low in reset
+* and first rises on edge 3, when the first conversion starts tracking.
+meas tran smp_rise_0 when smp=half rise=1
 meas tran smpe_fall_1 when smpe=half fall=1
 meas tran az_fall_1 when az=half fall=1
 meas tran smp_fall_1 when smp=half fall=1

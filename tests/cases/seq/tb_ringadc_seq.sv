@@ -123,6 +123,7 @@ module tb_ringadc_seq;
   int  az_fall_edge = -1000;
   int  smpe_fall_edge = -1000;
   int  smp_fall_edge = -1000;
+  int  smp_rise_edge = -1000;
   bit  reset_seen = 1'b1;
   bit  checking = 1'b0;
 
@@ -217,6 +218,7 @@ module tb_ringadc_seq;
       if (phase_change[1] && en) en_rise_edge = edge_index;
       if (phase_change[4] && !az) az_fall_edge = edge_index;
       if (phase_change[5] && !smpe) smpe_fall_edge = edge_index;
+      if (phase_change[6] && smp) smp_rise_edge = edge_index;
     end
 
     // Advance the reference timeline
@@ -240,6 +242,8 @@ module tb_ringadc_seq;
     // Take the sample at smp falling
     if (usable && phase_change[6] && !smp) begin
       if (!synced) begin
+        check(edge_index - smp_rise_edge == 6,
+              $sformatf("first tracking phase after reset %0d cycles", edge_index - smp_rise_edge));
         synced = 1'b1;
         local_edge = 6;
       end
@@ -341,7 +345,7 @@ module tb_ringadc_seq;
   endtask
 
   task automatic check_reset_state(input string when);
-    check({smp, smpe, az, rst, amp, en, smp2} === 7'b1111000, {"reset phases ", when});
+    check({smp, smpe, az, rst, amp, en, smp2} === 7'b0111000, {"reset phases ", when});
     check({cmp1clk, cmp2clk} === 2'b00, {"reset comparator clocks ", when});
     check(d1 === 5'd0 && d2 === 6'b100000, {"reset DAC codes ", when});
     check(code === 10'd0 && raw1 === 5'd0 && raw2 === 6'd0, {"reset code ", when});

@@ -55,6 +55,10 @@ bridge at one gate.
 | Xdhi, Xdlo | 4/0.13 µm each | Gate node below 0.2 V within 0.4 ns of `smp` falling |
 | Xcd1, Xcd2, Xcm | 3/0.5 µm MOS capacitors | Release delay, and damping of coupled edges on `dl1`, `dl2` and `mid` |
 
+Wire estimates of 3 fF on the top plate `cbt`, 5 fF on the bottom plate `cbb` and 4 fF on `gate`
+stand in for the straps until the cell is drawn. The gate-node load takes from the boost, so
+about 5 fF of it costs 1% of the gate overdrive.
+
 The cell has 27 MOS devices (17 NMOS, 10 PMOS) and one cap_cmim.
 
 ## Verification
@@ -79,10 +83,11 @@ Run with `signoff sim signoff/ringadc.toml boot --corner CORNER`, schematic.
 
 | Corner | ron_max_ohm | track_err_mv | vmax_stress_v (limit) | idd_ua | toff_ps |
 |---|---|---|---|---|---|
-| tt | 55.1 | below 0.001 | 1.260 (1.30) | 6.13 | 275 |
-| ss_hot | 72.2 | below 0.001 | 1.195 (1.24) | 5.64 | 371 |
-| ss_cold | 67.0 | below 0.001 | 1.204 (1.24) | 5.53 | 353 |
-| ff_hot | 52.3 | 0.003 | 1.342 (1.36) | 6.91 | 232 |
-| fs_cold | 47.8 | below 0.001 | 1.317 (1.36) | 6.50 | 249 |
+| tt | 57.2 | below 0.001 | 1.261 (1.30) | 6.20 | 279 |
+| ss_hot | 75.0 | below 0.001 | 1.195 (1.24) | 5.71 | 377 |
+| ss_cold | 70.1 | below 0.001 | 1.204 (1.24) | 5.60 | 358 |
+| ff_hot | 53.8 | 0.003 | 1.343 (1.36) | 6.98 | 235 |
+| fs_cold | 49.6 | below 0.001 | 1.318 (1.36) | 6.57 | 252 |
 
-The tightest margin is the stress at ff_hot, 18 mV below its limit.
+The tightest margin is the stress at ff_hot, 17 mV below its limit. The wire estimates raised
+the on-resistance by 1.5 to 3 Ω against the cell without them.

@@ -37,13 +37,15 @@ row bias_startup_lead covers.
 
 `rst_n` clears every register asynchronously. Its release passes through a two-stage synchroniser,
 so the sequencer starts two rising edges after `rst_n` rises. The reset state is the boundary
-cycle of a 20 MS/s conversion, so the converter tracks the input during reset and the first
-conversion starts on the first edge after the synchroniser releases.
+cycle of a 20 MS/s conversion, except that `smp` is low: the bootstrapped input switches charge
+their boost capacitors only in hold, so a conversion that started tracking straight out of a
+power-up would sample with empty capacitors. The first conversion starts on the first edge after
+the synchroniser releases, where `smp` rises, and tracks for six cycles instead of seven.
 
 | Output | Value in reset |
 |---|---|
-| smp, smpe, az, rst | 1 |
-| amp, en, smp2 | 0 |
+| smpe, az, rst | 1 |
+| smp, amp, en, smp2 | 0 |
 | d1 | 00000 |
 | d2 | 100000 |
 | cmp1clk, cmp2clk | 0 |
@@ -112,7 +114,7 @@ the ideal 10-bit quantiser.
 
 | Section | What it checks |
 |---|---|
-| reset | Reset state at power-on |
+| reset | Reset state at power-on, and six cycles of tracking before the first sample |
 | codes | Full-scale ends, zero, a stage-1 edge and two arbitrary inputs |
 | overlap | Stage-1 decisions pushed across the bin edges by comparator offsets, corrected by stage 2 |
 | cal | Stage-1 words forced on both sides of three boundaries, with the comparator inverted |

@@ -1,21 +1,65 @@
-# Wrong first residue after enable
+# Wrong first residue after start-up
 
-The trim sweep of the settle bench (`make trim`, schematic) shows the first of its five residues,
+The trim sweep of the settle bench (`make trim`, schematic) showed the first of its five residues,
 +0.75 V, ending near -0.29 V at tt, ss_hot and fs_cold at every code, while the same residue held
-100 ns later in the same run ends at +0.77 V. The 5 MS/s bench (`lpsettle`) shows the same at tt:
-its first amplification after the bias is enabled ends about 1 V away from a settled conversion of
-the same input (`lead_shift_mv`).
+100 ns later in the same run ended at +0.77 V. The 5 MS/s bench showed the same: its first
+amplification after enable ended about 1 V away from a settled conversion of the same input.
 
 ## Cause
 
-Not found yet. Both cases are the first amplification after the ring amplifier starts from off
-(from zero at power-up in settle, from en low in lpsettle), with a residue at the overlap limit.
-The later conversions of the same runs are right, and so are the 20 MS/s and 5 MS/s sine runs at
-tt, whose residues stay within ±0.4 V. The settling figures (`err_mv`, `ripple_mv`) miss it,
-because the output settles, to the wrong value.
+The bootstrapped switch charges its boost capacitor only while `smp` is low. Every bench that
+starts from zero (`uic`) had `smp` high from t = 0, so the capacitor was empty when the first
+sample was taken. The boosted gate then sat near the input, the bottom-plate switches barely
+conducted, and the first sample was about 4 mV instead of the 70 mV that the bench applied. The
+ring amplifier multiplied that wrong residue correctly, so the settling figures (`err_mv`,
+`ripple_mv`) read small while the residue itself was wrong.
+
+Silicon has the same fault. The sequencer held `smp` high in reset, so the first conversion after
+power-up could sample with an empty boost capacitor.
 
 ## Fix
 
-None yet. The project's row `residue_lead_lp` holds the 5 MS/s case to 1 mV and stands in
-`signoff/pending`. The sequencer flags the first two conversions after reset, which covers the
-power-up case only.
+The sequencer now holds `smp` low in reset, and the first conversion starts tracking on the first
+edge after the synchronized release (six cycles of tracking instead of seven). The sequencer bench
+checks the reset state and the length of that first tracking phase, and the co-simulation smoke
+test times the first rise of `smp`.
+
+Every bench that starts from zero runs one hold phase before its first sample. The settle, bias and
+lpsettle decks hold `smp` low for their first 15 ns. The whole-converter benches (dc16, convert)
+get their hold from the sequencer's reset, 11.25 ns before the first edge. The boot bench solves
+its operating point with `smp` low, so its capacitor starts charged, and the comparator bench has
+no input switch.
+
+## Figures
+
+All figures are on the schematic. "Before" is the clean-clone run recorded in the README, "after"
+is `signoff sim signoff/ringadc.toml BENCH --corner CORNER --samples 0` on this fix, with the wire
+estimates inside bootsw.
+
+| Figure | Corner | Before | After |
+|---|---|---|---|
+| `lpsettle.lead_shift_mv` | tt | 1074 | 0.039 |
+| `lpsettle.lead_shift_mv` | ss_cold | 1126 | 0.132 |
+| `lpsettle.err_mv` | ss_cold | 1.49 | 0.333 |
+| `lpsettle.ripple_mv` | ss_cold | 1.47 | 0.331 |
+| `bias.cm_err_mv` | ss_hot | 75.2 | 49.9 |
+| `bias.err50_pct` | ss_cold | 0.113 | 0.104 |
+
+The first amplification after a 5 MS/s enable now settles like any other, so `residue_lead_lp`,
+`residue_settle_lp` and `residue_ripple_lp` are met at tt and ss_cold.
+
+## Flag on the first conversions
+
+The sequencer still flags the conversions whose auto-zero opens less than 40 cycles after `en`
+rises. After reset at 20 MS/s that is the first two, and they are needed for the bias, not for the
+boost capacitor: `bias_startup` allows 100 ns for the bias to come within 1%, and `cmfb_startup`
+still misses on the first amplify phase after enable (see below). The dc16 and convert benches skip
+the flagged conversions, as before.
+
+## Still open
+
+`cmfb_startup` misses at ss_cold (34.8 mV) and ss_hot (49.9 mV) on the first amplify phase after
+enable only, which comes 27.5 ns after `en` rises at 20 MS/s. The later phases end within 8.4 mV.
+At 5 MS/s, where `en` leads the auto-zero by 20 cycles, the same first phase ends within 12.6 mV
+of VCM at every corner run (`cmfb_startup_lp`). The cause is the start-up of the ring amplifier's
+bias and common-mode loop, which is not changed here.
