@@ -8,6 +8,12 @@ Whole converter at 16 DC inputs
 
 .include $ROOT/benches/converter.inc
 
+* Integrate with trap and a looser current tolerance
+* A run takes most of its steps at clock and switch edges, so TSTEP barely matters. Trapezoidal
+* steps are about 16% fewer than gear's at the same truncation tolerance, and abstol 1e-10 needs
+* fewer iterations a step. The codes match a 50 ps gear run, see the failure note on run time.
+.options method=trap abstol=1e-10
+
 * Input of each conversion: two to settle the bias, twelve for the weight fit (pairs at the
 * stage-1 boundaries 7/8, 15/16 and 23/24, two levels half an LSB apart), sixteen across full
 * scale with two on the bin edges next to zero, one to finish stage 2
@@ -182,7 +188,7 @@ Vlp lpp 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-tran 200p 1.53u uic
+tran 500p 1.53u uic
 wrdata dc16.txt v(done) v(valid) v(inps) v(inns) v(raw1_4) v(raw1_3) v(raw1_2) v(raw1_1) v(raw1_0) v(raw2_5) v(raw2_4) v(raw2_3) v(raw2_2) v(raw2_1) v(raw2_0) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 echo "conversions = 30"
 .endc

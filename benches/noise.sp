@@ -36,7 +36,7 @@ Rt1 t1s trim1 100
 Rt0 t0s trim0 100
 
 * Stage 2 is held in tracking (smp2 high), because its top plates float while it converts and the
-* operating point then has no solution. The ring amplifier sees the same load either way.
+* operating point then has no solution. The ring-amplifier outputs are held at VCM by rst either way.
 Xadc vinp vinn vrefp vrefn vcm high high high low low low low low
 + high high low high high high low low low low low low trim2 trim1 trim0 c1p c1n c2p c2n vdd 0 ringadc
 

@@ -38,15 +38,16 @@ estimates inside bootsw.
 
 | Figure | Corner | Before | After |
 |---|---|---|---|
-| `lpsettle.lead_shift_mv` | tt | 1074 | 0.039 |
-| `lpsettle.lead_shift_mv` | ss_cold | 1126 | 0.132 |
-| `lpsettle.err_mv` | ss_cold | 1.49 | 0.333 |
-| `lpsettle.ripple_mv` | ss_cold | 1.47 | 0.331 |
-| `bias.cm_err_mv` | ss_hot | 75.2 | 49.9 |
+| `lpsettle.lead_shift_mv` | tt | not recorded | 0.039 |
+| `lpsettle.lead_shift_mv` | ss_cold | 1126 | 0.136 |
+| `lpsettle.err_mv` | ss_cold | 1.49 | 0.327 |
+| `lpsettle.ripple_mv` | ss_cold | 1.47 | 0.326 |
+| `bias.cm_err_mv` | ss_hot | 75.2 | 49.8 |
 | `bias.err50_pct` | ss_cold | 0.113 | 0.104 |
 
-The first amplification after a 5 MS/s enable now settles like any other, so `residue_lead_lp`,
-`residue_settle_lp` and `residue_ripple_lp` are met at tt and ss_cold.
+The first amplification after a 5 MS/s enable now settles like any other. Over all five corners,
+run with the same command, `residue_lead_lp` reads at most 0.136 mV, `residue_settle_lp` 0.327 mV
+and `residue_ripple_lp` 0.326 mV, each worst at ss_cold, so the three rows are met.
 
 ## Flag on the first conversions
 
@@ -58,8 +59,14 @@ the flagged conversions, as before.
 
 ## Still open
 
-`cmfb_startup` misses at ss_cold (34.8 mV) and ss_hot (49.9 mV) on the first amplify phase after
-enable only, which comes 27.5 ns after `en` rises at 20 MS/s. The later phases end within 8.4 mV.
-At 5 MS/s, where `en` leads the auto-zero by 20 cycles, the same first phase ends within 12.6 mV
-of VCM at every corner run (`cmfb_startup_lp`). The cause is the start-up of the ring amplifier's
-bias and common-mode loop, which is not changed here.
+`cmfb_startup` misses at ss_cold (34.5 mV) and ss_hot (49.8 mV) on the first amplify phase after
+enable only, which comes 27.5 ns after `en` rises at 20 MS/s; the later phases end within 10.6 mV
+there. At 5 MS/s, where `en` leads the auto-zero by 20 cycles, the first phase after enable ends
+within 12.6 mV of VCM at tt, ss_hot, ss_cold and ff_hot (`cmfb_startup_lp`). The cause is the
+start-up of the ring amplifier's bias and common-mode loop, which is not changed here. A sequencer
+that raised `en` 20 cycles before the first auto-zero after reset at 20 MS/s too would give the
+fast speed the same lead.
+
+At fs_cold both rows miss in every amplify phase, settled or not: `bias.cm_err_mv` reads 23.8 mV
+and `lpsettle.cm_err_mv` 23.6 mV. The same bias run with the previous cdac2 reads 23.8 mV as well,
+so it is a steady common-mode error of the ring amplifier at that corner, not a start-up effect.
