@@ -22,12 +22,10 @@ Cw bot vss 1f ; wire estimate, bottom-plate strap
 .subckt cdac2 inp inn xp xn d5 d4 d3 d2 d1 d0 smp2 vrefp vrefn vcm vdd vss
 
 * Input buffers
-* The bit-5 pair drives 12 um of driver gates on each polarity and the bit-4 pair 6 um, so their
-* buffers are four and two units.
-Xbd5 d5 d5b vdd vss cdac2_inv wp=4u wn=2u
-Xtd5 d5b d5t vdd vss cdac2_inv wp=4u wn=2u
-Xbd4 d4 d4b vdd vss cdac2_inv wp=2u wn=1u
-Xtd4 d4b d4t vdd vss cdac2_inv wp=2u wn=1u
+Xbd5 d5 d5b vdd vss cdac2_inv
+Xtd5 d5b d5t vdd vss cdac2_inv
+Xbd4 d4 d4b vdd vss cdac2_inv
+Xtd4 d4b d4t vdd vss cdac2_inv
 Xbd3 d3 d3b vdd vss cdac2_inv
 Xtd3 d3b d3t vdd vss cdac2_inv
 Xbd2 d2 d2b vdd vss cdac2_inv
@@ -40,7 +38,7 @@ Xbs smp2 smp2b vdd vss cdac2_inv
 Xts smp2b smp2t vdd vss cdac2_inv
 
 * Hold follows smp2 two gates late, so the top plates open first and set the sampling instant
-* holdb carries about 70 um of enable and sampling gates and hold about 40 um. Unit gates there gave
+* holdb carries about 50 um of enable and sampling gates and hold about 34 um. Unit gates there gave
 * edges of over 1 ns at ss_hot, and the MSB trial was still moving when cmp2 fired. Xh1 stays small
 * and sets the delay.
 Xh1 smp2t hold1 vdd vss cdac2_inv wp=2u wn=1u
@@ -50,19 +48,17 @@ Xh3 holdb hold vdd vss cdac2_inv wp=6u wn=3u
 * Bit drivers
 * A set bit takes the p-side bottom plate to vrefp. The residue is sampled on the bottom plates,
 * so the comparator's input capacitance attenuates residue and DAC alike and the stage gain stays
-* exact. MSB tau is 0.3 kohm x 0.1 pF at ss_cold (tables ron_nmos_ss_cold and ron_pmos_ss_cold at
-* VGS 0.9); the sampling gates give 3 kohm at mid-rail (12 kohm um, VGS 0.57). The drivers of bits
-* 5, 4 and 3 scale with their 32, 16 and 8 units, so the upper bits settle as fast as the lower ones
-* and the MSB trial moves the top plates one way only.
-Xp5 bp5 inp d5t d5b hold holdb vrefp vrefn vdd vss cdac2_drv wp=8u wn=4u ws=4u
-Xp4 bp4 inp d4t d4b hold holdb vrefp vrefn vdd vss cdac2_drv wp=4u wn=2u ws=2u
+* exact. MSB tau is 0.6 kohm x 0.1 pF at ss_cold (tables ron_nmos_ss_cold and ron_pmos_ss_cold at
+* VGS 0.9); the sampling gates give 3 kohm at mid-rail (12 kohm um, VGS 0.57).
+Xp5 bp5 inp d5t d5b hold holdb vrefp vrefn vdd vss cdac2_drv wp=4u wn=2u ws=4u
+Xp4 bp4 inp d4t d4b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=2u
 Xp3 bp3 inp d3t d3b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=1u
 Xp2 bp2 inp d2t d2b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
 Xp1 bp1 inp d1t d1b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
 Xp0 bp0 inp d0t d0b hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
 Xpd bpd inp low high hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
-Xn5 bn5 inn d5b d5t hold holdb vrefp vrefn vdd vss cdac2_drv wp=8u wn=4u ws=4u
-Xn4 bn4 inn d4b d4t hold holdb vrefp vrefn vdd vss cdac2_drv wp=4u wn=2u ws=2u
+Xn5 bn5 inn d5b d5t hold holdb vrefp vrefn vdd vss cdac2_drv wp=4u wn=2u ws=4u
+Xn4 bn4 inn d4b d4t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=2u
 Xn3 bn3 inn d3b d3t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=1u
 Xn2 bn2 inn d2b d2t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u
 Xn1 bn1 inn d1b d1t hold holdb vrefp vrefn vdd vss cdac2_drv wp=2u wn=1u ws=0.5u

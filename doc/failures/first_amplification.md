@@ -55,7 +55,9 @@ The sequencer still flags the conversions whose auto-zero opens less than 40 cyc
 rises. After reset at 20 MS/s that is the first two, and they are needed for the bias, not for the
 boost capacitor: `bias_startup` allows 100 ns for the bias to come within 1%, and `cmfb_startup`
 still misses on the first amplify phase after enable (see below). The dc16 and convert benches skip
-the flagged conversions, as before.
+the flagged conversions, as before. The dc16 post script prints them: at tt both read 511 for a
+zero input, and at ss_hot both read 512, as settled conversions do, so the first sample after reset
+no longer depends on the flag.
 
 ## Still open
 

@@ -29,13 +29,20 @@ residues meet.
 
 ## Fix
 
-In cdac2, `Xh2` and `Xh3` are 12 and 6 units, `Xh1` stays at 2 units and keeps the delay that lets
-the top plates open first, the bit-5 and bit-4 drivers scale with their capacitors (8 and 4 um),
-and their data buffers are four and two units.
+In cdac2, `Xh2` and `Xh3` are now 12 and 6 units, so `holdb` and `hold` switch within about
+100 ps at ss_hot, and `Xh1` stays at 2 units to keep the delay that lets the top plates open
+first. The bit drivers are unchanged.
 
-In the same hand run at ss_hot with the fix, `hold` and `holdb` switch within about 100 ps, the
-stage-2 top-plate difference of the +0.624 V input reaches +113 mV 0.2 ns before cmp2 fires and
-never goes negative, and the two inputs read 25 and 27. The worst endpoint error fell from 4.2 to
-1.31 LSB (weight 32.83). The largest error left sits at -0.624 V and comes from the -0.72 V
-endpoint, whose residue ends 26 mV short of its ideal +0.107 V with the output common mode 37 mV
-above VCM, so the ring amplifier loses accuracy at the negative end of the range at ss_hot.
+With this fix, `signoff sim signoff/ringadc.toml dc16 --corner ss_hot --samples 0` (schematic)
+reads 25 and 27 for the two inputs, and the worst endpoint error falls from 4.2 to 1.40 LSB
+(weight 32.0). The largest error left
+comes from the -0.72 V endpoint, whose residue ends about 26 mV short of its ideal +0.107 V with
+the output common mode 37 mV above VCM, so the ring amplifier loses accuracy at the negative end
+of the range at ss_hot.
+
+A first version also scaled the drivers of bits 5 and 4 with their 32 and 16 units (8 and 4 um),
+which took the stage-2 top-plate difference of the +0.624 V input to +113 mV 0.2 ns before cmp2
+fired, never on the wrong side, and gave 1.31 LSB. The wider drivers added their junctions to the
+ring-amplifier load while stage 2 tracks, and the settle bench at ss_hot (hand runs, schematic)
+read 0.541 mV of ripple against 0.516 mV with the drivers as before and 0.515 mV with the hold
+chain alone, so that part was dropped. `residue_ripple` misses at ss_hot in all three cases.
