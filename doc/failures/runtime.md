@@ -34,7 +34,8 @@ endpoint error (0.58 LSB) and gain error.
 The dc16 deck now uses trap, a 500 ps TSTEP and abstol 1e-10 on top of the converter harness's
 reltol 1e-3. The convert deck keeps gear until a run of its own has been checked the same way.
 
-With `signoff sim signoff/ringadc.toml dc16 --corner CORNER --samples 0` on a machine loaded to
-about 7 of its 8 cores, the new deck took 555 s of CPU at tt, 541 s at ss_hot and 603 s at ss_cold,
-against 609 s for the previous deck at tt with a lighter load. The step count, 27014 against 33220
-at tt, is the figure that load does not move.
+With `signoff sim signoff/ringadc.toml dc16 --corner CORNER --samples 0` on the final schematic,
+the new deck took 26847 steps at tt against 33220 for the previous deck, and 26285 to 27233 at
+ss_hot, ss_cold and ff_hot. Its CPU times there, 602 to 656 s, were taken with five to seven of
+the machine's eight cores busy, against 609 s for the previous deck at tt on a quieter machine, so
+compare the step counts or the hand runs above, which shared one load.
