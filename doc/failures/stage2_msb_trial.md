@@ -35,7 +35,8 @@ first. The bit drivers are unchanged.
 
 With this fix, `signoff sim signoff/ringadc.toml dc16 --corner ss_hot --samples 0` (schematic)
 reads 25 and 27 for the two inputs, and the worst endpoint error falls from 4.2 to 1.40 LSB
-(weight 32.0). The same command gives 0.39 LSB at tt, 1.40 LSB at ss_cold and 0.50 LSB at ff_hot.
+(weight 32.0). The same command gives 0.39 LSB at tt, 1.40 LSB at ss_cold, 0.50 LSB at ff_hot and 0.58 LSB at
+fs_cold.
 The largest error left
 comes from the -0.72 V endpoint, whose residue ends about 26 mV short of its ideal +0.107 V with
 the output common mode 37 mV above VCM, so the ring amplifier loses accuracy at the negative end
