@@ -1,8 +1,8 @@
 * Stage-2 capacitor DAC
 
-.subckt cdac2_inv a y vdd vss
-XP y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2:1 for equal edges, tpd 20 ps into 2 fF, table inv_delay_tt
-XN y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum useful width
+.subckt cdac2_inv a y vdd vss wp=1u wn=0.5u
+XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; 2:1 for equal edges, unit 1u/0.5u gives tpd 20 ps into 2 fF, table inv_delay_tt
+XN y a vss vss sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; 0.5u is the minimum useful width, scaled with the load, see the instances
 .ends cdac2_inv
 
 * bottom plate to the residue while tracking, else to vrefp when hi is high and vrefn when low
@@ -38,9 +38,12 @@ Xbs smp2 smp2b vdd vss cdac2_inv
 Xts smp2b smp2t vdd vss cdac2_inv
 
 * Hold follows smp2 two gates late, so the top plates open first and set the sampling instant
-Xh1 smp2t hold1 vdd vss cdac2_inv
-Xh2 hold1 holdb vdd vss cdac2_inv
-Xh3 holdb hold vdd vss cdac2_inv
+* holdb carries about 50 um of enable and sampling gates and hold about 34 um. Unit gates there gave
+* edges of over 1 ns at ss_hot, and the MSB trial was still moving when cmp2 fired. Xh1 stays small
+* and sets the delay.
+Xh1 smp2t hold1 vdd vss cdac2_inv wp=2u wn=1u
+Xh2 hold1 holdb vdd vss cdac2_inv wp=12u wn=6u
+Xh3 holdb hold vdd vss cdac2_inv wp=6u wn=3u
 
 * Bit drivers
 * A set bit takes the p-side bottom plate to vrefp. The residue is sampled on the bottom plates,
