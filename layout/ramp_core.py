@@ -531,8 +531,12 @@ def main():
     def named(side, local):
         return [net for d in devices if d["side"] == side for net in d["pins"] if net.split(".")[-1] == local][:1]
 
-    spaced = [net for local in SPACED for net in named("left", local)] + sorted(bias_nets)
-    spaced += [net for local in reversed(SPACED) for net in named("right", local)]
+    # Keep each output off the tracks beside the stage-1 nets, because a femtofarad from out to g1
+    # adds to Cf through CC and lowers the residue gain by about 3%
+    outputs = {side: [net for d in devices if d["side"] == side for net in d["pins"] if net in PORTS[2:4]][:1]
+               for side in ("left", "right")}
+    spaced = outputs["left"] + [net for local in SPACED for net in named("left", local)] + sorted(bias_nets)
+    spaced += [net for local in reversed(SPACED) for net in named("right", local)] + outputs["right"]
     write(rows, spaced)
 
 
