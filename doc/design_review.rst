@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
-A second reading of the plan added cases S1 to S3. This table keeps each failing case, the fix that
+A second reading of the plan added cases S1 to S3. The first transistor cut and the revised plan
+were reviewed again, which added V1 to V18. This table keeps each failing case, the fix that
 went into the design and the run or test that covers it. "Not covered yet" means that the part
 that would show the case is not built, and the case stands in ``signoff/pending``.
 
@@ -53,12 +54,12 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - A trim search that accepts a code on ripple alone misses a slow limit cycle and favours a
        wide dead zone.
-     - Acceptance on ripple, hold and mismatch with half the limit to spare, and ranking against a
-       straight-line fit.
-     - Not covered yet: ``cal/dz_trim.sp`` holds a plain sweep of the eight codes (``make trim``),
-       ranked on margin against all three settle limits, without mismatch seeds. The 100 ns hold of
-       ``settle`` catches a slow limit cycle, and ``tests/test_residue.py`` shows that the 2.5 ns
-       window sees only half of a 0.6 mV cycle.
+     - Acceptance on ripple, hold and mismatch with half the limit to spare, the next narrower code
+       passing ripple, and ranking against a straight-line fit.
+     - ``make trim`` (``benches/trim.py``) writes ``cal/dz_trim.sp`` with the figures of every code,
+       and of the two best codes over six mismatch samples at tt, ff_hot and fs_cold. On the
+       present core no code passes that rule at any corner, so the record takes the best of the two
+       checked codes and says so. The 100 ns hold of ``settle`` catches a slow limit cycle.
    * - R7
      - minor
      - The input slews 42 mV/ns near Nyquist, so the clock edge is the wrong sampling instant.
@@ -113,8 +114,11 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - An off-by-one trim slip selects a neighbour that also passes, and a schematic patch never
        reaches a drawn core.
-     - Planted fault with an inverted trim-switch enable in schematic and layout script.
-     - Not covered yet: the fault and the drawn core are pending.
+     - Planted fault with an inverted trim-switch enable. The layout script draws the core from
+       ``cells/ramp_core.spice``, so the patch reaches the drawn core when the fault rebuilds it.
+     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``. The present
+       core does not limit-cycle at any code, so the fault moves residue_settle at ff_hot (4.86 mV
+       against 0.49 mV, schematic) but not ramp_stability, and it stands in ``signoff/pending``.
    * - S1
      - serious
      - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no
@@ -135,6 +139,95 @@ that would show the case is not built, and the case stands in ``signoff/pending`
    * - S3
      - serious
      - The trim search needs waveforms and the corner, which a die does not have.
-     - The trim search must use only cal mode and raw2 (repeatability and fitted weight against
-       code).
-     - Not covered yet: the trim search is pending with this rule.
+     - The die-level procedure uses only cal mode and raw2 (V12).
+     - Not covered yet: ``make dietrim`` is pending.
+   * - V1
+     - serious
+     - With a register in the comparator loop a bit needs 2.58 ns against 2.5 ns at the slow corner, and d_cosim has no setup, so dc16 passes regardless.
+     - Decision and trial latches in a bit cell per DAC bit, the sequencer drives one-hot pointers and reads the words back.
+     - Not covered yet: the bit cells and the loop bench are pending (``sar_loop``), and ``flow_setup`` stands in ``signoff/pending``.
+   * - V2
+     - serious
+     - Sequencer register paths miss at the slow Liberty corner on their own (count to cal_word).
+     - Decode the boundary one cycle early, register the code a cycle after the last decision.
+     - Not covered yet: ``flow_setup`` is pending.
+   * - V3
+     - serious
+     - err_mv and ripple_mv compare a residue with its own end value, so a wrong or offset residue reads well.
+     - ``settle`` fits a line to the five end values and prints ``lin_mv``.
+     - ``residue_linearity`` at every corner and ``residue_linearity_mismatch`` over six samples at tt, ff_hot and fs_cold.
+   * - V4
+     - serious
+     - Core current spreads 3.2x over the corners, the stage-1 tail is in triode at ss_cold, no code meets at ss_cold and several limit-cycle at ff_hot.
+     - Stage-1 tail kept in saturation at ss_cold (wider MN1, tails 5.6x a 2 um diode), current spread 1.95x, output devices doubled.
+     - ``settle`` rows at every corner, ``make trim``, the attempts in ``doc/ramp_core.md``. residue_settle and residue_ripple still miss and stand in ``signoff/pending``.
+   * - V5
+     - serious
+     - smp high in reset and at t = 0, so the bootstrap capacitors never charge before the first sample.
+     - smp low in reset, every bench that starts from zero holds for at least 10 ns first.
+     - ``lpsettle`` (``residue_lead_lp``), ``bias``, ``settle``, ``tests/test_seq_rtl.py`` (reset state and a bench that must fail with smp high in reset).
+   * - V6
+     - serious
+     - The 16-sample sine at 20 MS/s, tt, leaves about 49 dB against 0.2 LSB worst at 5 MS/s.
+     - Project row convert_sndr, at least 56 dB at both speeds. The cause is the slope-dependent top-plate offset of cdac1 (``doc/failures/slope_offset.md``), not fixed yet.
+     - ``convert`` (``convert_sndr``), pending at 20 MS/s.
+   * - V7
+     - serious
+     - d_cosim gives every output 200 ps while the routed outputs arrive up to 0.99 ns late.
+     - XSPICE buffers add each output group's routed delay, the loop itself moves into transistors.
+     - Not covered yet: pending with the bit cells (``sar_loop``).
+   * - V8
+     - minor
+     - The settle and lpsettle measurements, the post scripts and the code-reading helper have no tests.
+     - A test for each slip.
+     - Partly: ``tests/test_sinefit.py`` (known tone, N - p, NaN and short records) and the NaN check of ``tests/test_spectrum.py``. The rest is not covered yet (``measurement_tests`` in ``signoff/pending``).
+   * - V9
+     - minor
+     - README and datasheet give no run times, result locations, latency or plots.
+     - README gives the commands with run times and result locations. The datasheet is rewritten with the next part.
+     - README. The datasheet is not covered yet (``datasheet`` in ``signoff/pending``).
+   * - V10
+     - serious
+     - MSB trial set when smp opens leaves 0.49 ns before cmp1 fires, 15 mV short.
+     - MSB trial preset while tracking, first step tau at most 110 ps.
+     - Not covered yet: pending with the bit cells.
+   * - V11
+     - serious
+     - A decision that never raises rdy stalls the trial chain.
+     - An undecided bit keeps its trial, d reads the applied bits.
+     - Not covered yet: pending with the bit cells.
+   * - V12
+     - serious
+     - A die-level trim on raw2 spread cannot see a limit cycle.
+     - Rule on the W plateau alone.
+     - Not covered yet: ``make dietrim`` is pending.
+   * - V13
+     - serious
+     - Holding model codes to the transistors' codes fails at random.
+     - Compare unquantised residues in mV inside convert.
+     - Not covered yet: the model is pending.
+   * - V14
+     - serious
+     - The CI budget with the bit cells, the model and the faults exceeds 200 CPU-minutes.
+     - Shorter records (dc16 on trap with a 500 ps step, checked against 50 ps gear), budget measured.
+     - ``.ci/run`` prints the CPU minutes of ``make check``.
+   * - V15
+     - minor
+     - At the fast corner a pointer faster than rdy falling would take the old decision.
+     - The decision latch listens only while its pointer and the comparator clock are high.
+     - Not covered yet: pending with the bit cells.
+   * - V16
+     - minor
+     - The best-fit line has a free intercept, so five residues all 30 mV off read 0 mV.
+     - ``settle`` prints ``offset_mv``, the intercept.
+     - ``residue_offset`` at every corner.
+   * - V17
+     - minor
+     - At 5 MS/s en is high 34 of 80 cycles, not 32.
+     - Power table corrected.
+     - ``power_lp``.
+   * - V18
+     - minor
+     - A sine fit with four free parameters reads SNDR high by 10 log(N/(N - p)).
+     - Error power divided by N - p.
+     - ``convert_sndr`` and ``tests/test_sinefit.py``.
