@@ -5,7 +5,9 @@ telemetry monitor of a processor die. A 5-bit bottom-plate sampled SAR leaves a 
 fully differential ring amplifier multiplies by 16 into a 6-bit SAR. One bit of overlap corrects
 stage-1 decisions, and a fitted stage-1 weight removes the residue gain error. The `lp` pin selects
 5 MS/s, where the ring amplifier is powered only around its amplify phase. Full scale is ±0.75 V
-differential at VDD/2 common mode, and the references are VCM ± 0.375 V from the bench.
+differential at VDD/2 common mode, and the references are VCM ± 0.375 V from the bench. The
+ring-amplifier core is drawn (`layout/ramp_core.py`), and every converter bench simulates its
+extracted netlist.
 
 ```
             lp cal cal_code  clk (400 MHz)                          code[9:0] raw1 raw2 valid
@@ -22,73 +24,40 @@ differential at VDD/2 common mode, and the references are VCM ± 0.375 V from th
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-20 (`signoff run signoff/ringadc.toml`,
-`build/signoff/ringadc/spec/table.md`), all on the schematic with estimated wire loads; the
-sequencer rows are logic and its flow. Its last line was `SIGNOFF OPEN`: every miss stands in
-`signoff/pending` with its reason, so nothing is signed off yet. Where names the worst corner.
-
-| Row | Limit | Worst | Where | Source | Status |
-|---|---|---|---|---|---|
-| `residue_settle` | at most 1 mV | 1.7501 mV | ss_cold | schematic | missed |
-| `residue_ripple` | at most 0.5 mV | 1.7155 mV | ss_cold | schematic | missed |
-| `ramp_stability` | at most 0.5 mV | 0.0015 mV | fs_cold | schematic | met |
-| `residue_settle_mismatch` | at most 1 mV | 2.1883 mV | tt sample 4 | schematic | missed |
-| `residue_ripple_mismatch` | at most 0.5 mV | 2.1607 mV | tt sample 4 | schematic | missed |
-| `bias_startup` | at most 1 % | 0.047773 % | ss_hot | schematic | met |
-| `cmfb_startup` | at most 20 mV | 75.213 mV | ss_hot | schematic | missed |
-| `dc_linearity` | at most 3 LSB | 4.2 LSB | ss_hot | schematic | missed |
-| `dc_linearity_mismatch` | at most 3 LSB | 0.7353 LSB | tt sample 3 | schematic | met |
-| `convert_typical` | at most 3 LSB | 2.7188 LSB | tt lp=0 | schematic | met |
-| `power_fast` | at most 1 mW | 0.53139 mW | tt lp=0 | schematic | met |
-| `power_lp` | at most 0.35 mW | 0.19255 mW | tt lp=1 | schematic | met (stretch) |
-| `noise_input` | at most 250 uV rms | 405 uV rms at tt (estimate) | - | schematic | not measured at fs_cold, whose operating point failed (stretch) |
-| `sndr_model` | at least 56 dB | none | - | model, not built | not measured |
-| `model_agreement` | at most 2 mV | none | - | model, not built | not measured |
-| `seq_bench` | at most 0  | 0 | tt | logic | met |
-| `seq_reset` | at most 0  | 0 | tt | logic | met |
-| `flow_setup` | at least 0 ns | -1.0701 ns | tt | logic | missed |
-| `flow_hold` | at least 0 ns | 0.1205 ns | tt | logic | met |
-| `flow_route` | at most 0  | 0 | tt | logic | met |
-| `bias_startup_lead` | at most 1 % | 0.11331 % | ss_cold | schematic | met |
-| `residue_settle_lp` | at most 1 mV | 1.4916 mV | ss_cold | schematic | missed |
-| `residue_lead_lp` | at most 1 mV | 1126.2 mV | ss_cold | schematic | missed |
-| `residue_ripple_lp` | at most 0.5 mV | 1.4735 mV | ss_cold | schematic | missed |
+RESULTS_TABLE
 
 ## Use
 
-You need the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys and
-OpenROAD-flow-scripts for the sequencer's flow, Python 3 with NumPy and pytest) and `signoff`, the
-project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
-OPEN` means that every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts.
+You need the machine's EDA tools (ngspice 45, Verilator, Icarus Verilog, Yosys, KLayout's Python
+module in `$PYTHON_EXE`, Magic, Netgen and OpenROAD-flow-scripts), Python 3 with NumPy, pytest,
+matplotlib and gdstk, and `signoff`, the project's sign-off command. `.ci/run` installs the Python
+packages. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts.
 
-Build the sequencer model and run one whole conversion bench at typical (16 samples of a sine near
-Nyquist at 20 MS/s):
+| Command | What it does | Time | Results |
+|---|---|---|---|
+| `make` | Builds the sequencer's Verilator model and draws the core into `build/gds/ramp_core.gds` | 1 min | `build/` |
+| `signoff sim signoff/ringadc.toml convert --corner tt --at lp=0 --samples 0` | One whole conversion of 16 sine samples near Nyquist at 20 MS/s, on the extracted core | 8 to 11 min on one core | `build/signoff/ringadc.sim.convert/spec/convert/tt_lp_0.0/` (deck, log, figures), `spec/table.md` |
+| `signoff sim signoff/ringadc.toml settle --corner ss_hot --samples 0` | Residue settling of the interstage loop at one corner | 3 min | `build/signoff/ringadc.sim.settle/` |
+| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | CI_TIME | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
+| `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp` | about 75 min (eight 1.5-minute block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
+| `signoff run corners/crossed.toml` | Each block's shortest bench at the crossed corners, outside CI | 15 min on 8 cores | `doc/corners.md` holds the last figures |
+| `make tables` | Regenerates the gm/ID, switch-resistance and inverter-delay tables | 5 min | `doc/tables/` |
 
-```
-make
-signoff sim signoff/ringadc.toml convert --corner tt --at lp=0
-```
-
-Run the tests and the whole sign-off, as CI does:
-
-```
-make check
-```
-
-`make trim` sweeps the dead-zone trim at every corner and rewrites `cal/dz_trim.sp`. `make tables`
-regenerates the gm/ID, switch-resistance and inverter-delay tables in `doc/tables/` from ngspice
-sweeps.
+Start a long run in the background. signoff prints each bench as it finishes.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | One SPICE subcircuit per block, and `ringadc.spice`, the top level that only wires them |
+| `layout/` | The core's layout script, its device-library helper and its plot script |
 | `rtl/` | The sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks and their post scripts |
-| `ringadc/` | Residue extraction, weight fit, linearity and SNDR code |
+| `benches/` | ngspice decks, their post scripts and the trim search |
+| `ringadc/` | Residue extraction, weight fit, sine fit, linearity and SNDR code |
 | `cal/dz_trim.sp` | Dead-zone trim code of each corner, written by `make trim` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
+| `corners/` | The crossed-corner configuration, kept out of CI |
 | `flow/` | The sequencer's stock OpenROAD flow: configuration, constraints and timing script |
-| `doc/` | Datasheet, block notes, design review (`design_review.rst`) and design-failure notes (`failures/`) |
-| `tools/` | Generators of the sizing tables and the trim record |
+| `doc/` | Datasheet, block notes, layout, crossed corners, design review (`design_review.rst`) and design-failure notes (`failures/`) |
+| `tools/` | Generator of the sizing tables |

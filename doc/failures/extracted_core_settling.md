@@ -1,0 +1,38 @@
+# Residue gain and settling of the extracted core
+
+With the drawn core in place of the schematic, the settle bench at tt (trim code 0) ended its
+residues about 7% short of the schematic's (`fit_gain_err_pct` -7.1 against -0.8) and settled to
+3.7 mV instead of 0.3 mV 15 ns after amplification started. At ss_hot it read 12.6 mV (schematic
+1.5 mV). All figures come from `signoff sim signoff/ringadc.toml settle --samples 0`, extracted
+unless marked.
+
+## Cause
+
+The core's extracted capacitors, not its devices. The extracted netlist with every capacitor
+removed settled to 0.012 mV at tt with -1.0% gain error. Removing groups of capacitors in copies of
+the extracted netlist (schematic runs of settle at tt) then gave:
+
+| Capacitors removed | err_mv | fit_gain_err_pct |
+|---|---|---|
+| none | 3.67 | -7.1 |
+| every one | 0.012 | -1.0 |
+| those to vss and vdd | 0.77 | -7.1 |
+| those between the two halves | 1.66 | -7.3 |
+| every coupling that touches o2p, o2n or the R_OS taps | 0.074 | -7.2 |
+| every coupling that touches g1, o1, s1 or s2 | 0.93 | -1.3 |
+| out to g1 only (1.9 fF on the n half, 0.5 fF on the p half) | 1.94 | -1.4 |
+
+Two mechanisms show. A coupling from a half's output to its own g1 adds to Cf through CC: g1 is
+driven back to its trip point, so the top plate ends off VCM by that coupling over CC, and the
+gain falls by about 3% for each femtofarad. The wiring on the second-stage nodes (o2p, o2n and the
+R_OS taps, 4 to 9 fF each against the 3 fF estimates) slows the final approach.
+
+## Fix
+
+The layout script keeps each output off the tracks beside the stage-1 nets. The out-to-g1
+coupling fell to 0.75 and 0.45 fF, and settle at tt then read 1.93 mV with -4.2% gain error, at
+ss_hot 9.75 mV with -2.7%. The gain error is removed by the weight fit in dc16, and convert at tt
+(nominal weight) still met convert_typical with 2.86 LSB. The slow approach is not fixed: the core
+was sized against 3 fF wire estimates on o2p and o2n, and needs either less wiring there or more
+stage-2 current against the drawn loads. residue_settle and residue_ripple stand in
+`signoff/pending`.
