@@ -209,6 +209,24 @@ so it fails `residue_settle` and `residue_ripple` but not `ramp_stability`, its 
 this core holds a limit cycle at ff_hot in the block testbench (at most 0.0017 mV of hold ripple),
 with the segments shorted or inserted.
 
+### Extracted core
+
+The converter benches simulate the drawn core's extracted netlist. Two changes came with it. CC and
+the common-mode sense capacitors have g1 and vcmfb on their top plates, away from the Metal5
+plate's substrate capacitance, and the layout keeps each output off the tracks beside the stage-1
+nets. Settle then gives, extracted with the same trim codes (`signoff sim signoff/ringadc.toml
+settle --samples 0`):
+
+| Corner | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | fit_gain_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 1.93 | 1.91 | 0.0072 | 0.17 | 3.3 | -4.2 |
+| ss_hot | 9.75 | 10.7 | 0.035 | 1.52 | 5.2 | -2.7 |
+
+Both miss residue_settle and residue_ripple, against 0.32 and 1.49 mV on the schematic. The wiring
+on o2p, o2n and the R_OS taps (4 to 9 fF against the 3 fF estimates) slows the final approach, and
+the remaining output-to-g1 coupling lowers the gain. The design-failure note on the extracted
+core's settling gives the runs that separate the two. The CI run gives the figures at every corner.
+
 ## Design attempts
 
 Every attempt below was run on the schematic with estimated wire loads. Unless a row says

@@ -110,15 +110,17 @@ row at every corner and the planted fault `dummy_short`. To redraw the picture, 
 
 ## Results
 
-All figures come from `signoff run signoff/ramp_core.toml -j 1` on commit 538242e, which ended in
-SIGNOFF PASS.
+The figures come from the clean-clone CI run on commit 324536d (`signoff run
+signoff/ramp_core.toml`, SIGNOFF PASS) and from the extraction of the same layout. Each output is
+kept off the tracks beside the stage-1 nets, because an output-to-g1 coupling lowers the residue
+gain (see the design-failure note on the extracted core's settling).
 
 | Check | Result |
 |---|---|
 | DRC, kit KLayout deck | no violation |
 | LVS | 87 devices and 14 ports match |
-| Area | 6885 um² (131.8 um by 52.2 um) |
-| Extracted wiring | 409 fF |
+| Area | 7007 um² (131.8 um by 53.1 um) |
+| Extracted wiring | 415 fF |
 | Fault dummy_short | caught by LVS (one rppd more in the layout) |
 
 The wiring capacitance of each inner node is the sum of every extracted capacitor on it, to the
@@ -126,32 +128,34 @@ substrate and to other nets (extracted).
 
 | Node | XHP (fF) | XHN (fF) |
 |---|---|---|
-| g1 | 16.9 | 18.5 |
-| o1 | 13.7 | 12.1 |
-| s1 | 9.5 | 7.8 |
-| o2p | 6.6 | 6.6 |
-| o2n | 8.4 | 8.3 |
+| g1 | 15.9 | 17.0 |
+| o1 | 15.8 | 14.0 |
+| s1 | 10.8 | 9.1 |
+| o2p | 5.1 | 5.0 |
+| o2n | 8.9 | 8.9 |
 | r1 | 3.6 | 3.5 |
 | r2 | 7.1 | 7.0 |
 | r3 | 6.3 | 5.8 |
-| r4 | 7.3 | 7.3 |
-| vcmfb (shared) | 15.3 | 15.3 |
-| vbn (shared) | 13.5 | 13.5 |
+| r4 | 7.5 | 7.4 |
+| vcmfb (shared) | 16.5 | 16.5 |
+| vbn (shared) | 14.1 | 14.1 |
+
 
 The corebias bench enables the core from off with the input switches and both capacitor arrays as
-loads, and runs four conversions. It is simulated on the extracted core. The column cm_err gives
-the output common mode at the end of amplify phases 2 to 4, after the bias has settled.
+loads, and runs four conversions. It is simulated on the extracted core. The last two columns give
+the output common mode at the end of the first amplify phase and of phases 2 to 4, after the bias
+has settled (CI run on commit 324536d, extracted).
 
-| Corner | err_pct (limit 1 %) | err50_pct | vbn_final (V) | cm_err, phases 2 to 4 (mV) |
-|---|---|---|---|---|
-| tt | 0.10 | 0.05 | 0.541 | 28.3 |
-| ss_hot | 0.06 | 0.12 | 0.536 | 21.4 to 22.1 |
-| ss_cold | 0.08 | 0.20 | 0.574 | 22.8 to 27.8 |
-| ff_hot | 0.16 | 0.18 | 0.501 | 18.1 |
-| fs_cold | 0.14 | 0.10 | 0.535 | 41.7 |
+| Corner | err_pct (limit 1 %) | err50_pct | vbn_final (V) | Common mode, phase 1 (mV) | Common mode, phases 2 to 4 (mV) |
+|---|---|---|---|---|---|
+| tt | 0.13 | 0.09 | 0.458 | 1.6 | 11.3 |
+| ss_hot | 0.06 | 0.03 | 0.448 | 51.1 | 9.4 to 9.8 |
+| ss_cold | 0.05 | 0.02 | 0.497 | 49.0 | 14.2 to 15.2 |
+| ff_hot | 0.16 | 0.18 | 0.404 | 17.8 | 6.0 to 6.1 |
+| fs_cold | 0.14 | 0.12 | 0.454 | 8.5 | 16.7 |
 
-The failure note on the output common mode of the drawn core compares these figures with the
-first layout and with the schematic.
+The failure note on the output common mode of the drawn core compares the earlier layouts with the
+schematic.
 
 ## Limits
 

@@ -72,10 +72,11 @@ them. The wiring now accounts for about 5 mV at ss_hot and the finger geometry s
 
 ## What remains
 
-g1 keeps 17 to 19 fF. Part of it belongs to the CC plate itself, because the netlist puts g1 on the
-bottom plate (Metal5, 19.5 um square over the substrate) and g1 couples 2.1 fF to the input around
-the plate's edge. Swapping the terminals of XCC would move that part onto the driven input. vcmfb
-and vbn keep 13 to 15 fF, because they reach the tails of both halves and the bias on the axis. The
-output common mode is still 8 to 16 mV further from VCM than the schematic's, and at ss_hot about
-7 mV of the 12 mV comes from the finger geometry rather than the wiring. The converter's own rows (residue settling and
-cmfb_startup) will show the effect once they simulate the extracted core.
+The redesigned core (stage-1 tail kept in saturation, doubled output devices) was then given CC
+and CM with g1 and vcmfb on their top plates, and the layout kept each output off the tracks beside
+the stage-1 nets. On that core (CI run on commit 324536d, extracted) the common mode at the end of
+amplify phases 2 to 4 lies 6.0 to 16.7 mV from VCM at every corner, inside the 20 mV of
+cmfb_startup. The first amplify phase after enable still ends 49 to 51 mV away at ss_hot and
+ss_cold, which is a start-up error of the common-mode loop, not of the wiring, and cmfb_startup
+stands in `signoff/pending` for it. g1 still carries 16 to 17 fF and vcmfb 16.5 fF, because they
+reach both halves and the bias on the axis.
