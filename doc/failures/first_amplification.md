@@ -69,6 +69,8 @@ start-up of the ring amplifier's bias and common-mode loop, which is not changed
 that raised `en` 20 cycles before the first auto-zero after reset at 20 MS/s too would give the
 fast speed the same lead.
 
-At fs_cold both rows miss in every amplify phase, settled or not: `bias.cm_err_mv` reads 23.8 mV
-and `lpsettle.cm_err_mv` 23.6 mV. The same bias run with the previous cdac2 reads 23.8 mV as well,
-so it is a steady common-mode error of the ring amplifier at that corner, not a start-up effect.
+These figures come from the schematic of the first-cut core. With the redesigned core, extracted
+(clean-clone CI run on commit 324536d), `bias.cm_err_mv` reads 34.1 mV at ss_cold and 33.6 mV at
+ss_hot on the first phase and at most 15.4 mV in the later ones, and `lpsettle.cm_err_mv` reads at
+most 16.8 mV at every corner, so `cmfb_startup_lp` is met and the steady 23.8 mV at fs_cold of the
+first-cut core is gone.
