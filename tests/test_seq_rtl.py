@@ -48,15 +48,20 @@ def test_closed_loop(tmp_path):
         assert int(line.group(1)) > 0 and int(line.group(2)) == 0, line.group(0)
 
 
-def test_bench_catches_added_overlap(tmp_path):
-    # Flip the overlap correction in a copy and expect the codes to fail
+def run_bench_on_copy(tmp_path, line, replacement):
+    # Replace one line of the sequencer in a copy and run the bench on it
     source = SEQUENCER.read_text()
-    subtract = "shifted = sum - 11'd16;"
-    assert source.count(subtract) == 1
+    assert source.count(line) == 1
     wrong = tmp_path / "ringadc_seq.sv"
-    wrong.write_text(source.replace(subtract, "shifted = sum + 11'd16;"))
+    wrong.write_text(source.replace(line, replacement))
     passed, failed, output = run_bench(wrong, tmp_path)
     assert failed > 0
+    return output
+
+
+def test_bench_catches_added_overlap(tmp_path):
+    # Flip the overlap correction in a copy and expect the codes to fail
+    output = run_bench_on_copy(tmp_path, "shifted = sum - 11'd16;", "shifted = sum + 11'd16;")
     assert re.search(r"^codes: \d+ passed, [1-9]\d* failed$", output, re.MULTILINE)
 
 
@@ -80,11 +85,5 @@ def test_reset_test_catches_a_missing_reset(tmp_path):
 
 def test_bench_catches_smp_high_in_reset(tmp_path):
     # Hold smp high in reset in a copy and expect the reset checks to fail
-    source = SEQUENCER.read_text()
-    held = "      smp         <= 1'b0;\n"
-    assert source.count(held) == 1
-    wrong = tmp_path / "ringadc_seq.sv"
-    wrong.write_text(source.replace(held, "      smp         <= 1'b1;\n"))
-    passed, failed, output = run_bench(wrong, tmp_path)
-    assert failed > 0
+    output = run_bench_on_copy(tmp_path, "      smp         <= 1'b0;\n", "      smp         <= 1'b1;\n")
     assert re.search(r"^reset: \d+ passed, [1-9]\d* failed$", output, re.MULTILINE)
