@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from ringadc.backend import bestfit_with_delay, worst  # noqa: E402
 from ringadc.conversions import VECTORS, read_conversions  # noqa: E402
-from ringadc.sinefit import sine_fit, sndr_db  # noqa: E402
+from ringadc.sinefit import fit_error_power, fit_sndr_db, sine_fit  # noqa: E402
 from ringadc.waveform import WaveformError, crossings, read_wrdata  # noqa: E402
 
 SMPE = "v(xadc.xdac1.smpet)"
@@ -61,8 +61,8 @@ def main():
           f"frequency {fitted / 1e6:.4f} MHz")
     for instant, code, error in zip(taken, codes, residual):
         print(f"sample at {instant * 1e9:8.3f} ns: code {code:4.0f}, sine-fit error {error:+.2f} LSB")
-    print(f"fit_rms_lsb = {np.sqrt(np.sum(residual ** 2) / (residual.size - 4)):.4f}")
-    print(f"sndr_db = {sndr_db(taken, codes, tone):.2f}")
+    print(f"fit_rms_lsb = {np.sqrt(fit_error_power(residual)):.4f}")
+    print(f"sndr_db = {fit_sndr_db(a, b, residual):.2f}")
 
 
 if __name__ == "__main__":

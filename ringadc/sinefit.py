@@ -60,8 +60,17 @@ def sndr_db(times, samples, frequency):
     part of the error; dividing by N reads 1.2 dB high at 16 samples and 3 dB at 8.
     """
     (a, b, _, _), residual = sine_fit(times, samples, frequency)
-    signal = (a * a + b * b) / 2
-    error = float(np.sum(residual ** 2)) / (residual.size - PARAMETERS)
+    return fit_sndr_db(a, b, residual)
+
+
+def fit_error_power(residual):
+    """Error power of a fit's residual per degree of freedom."""
+    return float(np.sum(np.asarray(residual) ** 2)) / (np.size(residual) - PARAMETERS)
+
+
+def fit_sndr_db(a, b, residual):
+    """SNDR of a fit already made: (a, b) of the tone and the residual of every sample."""
+    error = fit_error_power(residual)
     if error <= 0:
         raise ValueError("the record has no error to measure")
-    return float(10 * np.log10(signal / error))
+    return float(10 * np.log10((a * a + b * b) / 2 / error))
