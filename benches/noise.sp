@@ -48,7 +48,9 @@ Xadc vinp vinn vrefp vrefn vcm high high high low low low low low
 .control
 * Integrate from 1 MHz: slower noise is the same at the auto-zero and at the end of amplification,
 * some 30 ns later, so the auto-zero cancels it. onoise_total is already an rms voltage.
-noise v(xadc.xramp.xhp.g1, xadc.xramp.xhn.g1) Vinps dec 20 1meg 100G
+* The probe takes the extracted core's flat net names (xhp/g1 becomes xhp_g1), because every
+* converter row runs on the drawn core. A missing node crashes ngspice's noise analysis.
+noise v(xadc.xramp.xhp_g1, xadc.xramp.xhn_g1) Vinps dec 20 1meg 100G
 setplot noise2
 let vaz = onoise_total*1e6
 echo "az_noise_uv = $&vaz"
