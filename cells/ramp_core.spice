@@ -80,8 +80,8 @@ XMNB vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68
 XMNOFF vbn en_bar vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; grounds vbn while disabled
 
 * Precharge the common-mode feedback
-XMPRN vcmfb rst_buf vbn vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum size keeps the injection on vcmfb small
-XMPRP vcmfb rst_bar vbn vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum size keeps the injection on vcmfb small
+XMPRN vcmfb rst_buf vbn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; vcmfb must follow vbn within 5 mV by the first auto-zero, 12.5 ns after enable
+XMPRP vcmfb rst_bar vbn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS, so their channel charges at rst fall roughly cancel
 
 * Two halves
 XHP inp outp vcm vbn vcmfb az_buf az_bar amp_buf amp_bar rst_buf rst_bar

@@ -10,9 +10,8 @@ within 8 mV.
 
 At ss_hot the stage currents are at their lowest (170 uA in auto-zero against 259 uA at tt), while
 the high temperature lowers the thresholds of the output devices, which were doubled to damp ff_hot.
-The inner stages are then too slow for the output stage at every dead-zone code. The cause of the
-common-mode error on the first phase is not isolated yet. The bias bench does not yet run a hold
-phase before its first sample, so part of it may come from the bench.
+The inner stages are then too slow for the output stage at every dead-zone code. The common-mode error on the first phase has its own cause and fix,
+described in the note on the common-mode error after enable.
 
 ## Fix
 

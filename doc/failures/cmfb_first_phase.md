@@ -1,0 +1,32 @@
+# Common-mode error on the first amplify phase after enable
+
+The bias bench ended the first amplify phase after enable 34.1 mV below VCM at ss_cold and 33.6 mV at
+ss_hot, and every later phase within 13 mV (`signoff sim signoff/ringadc.toml bias --corner ss_cold
+--samples 0`, extracted core, commit b2e8611).
+
+## Cause
+
+In a fast conversion the auto-zero opens 12.5 ns after `en` rises, both in the bench and in the
+sequencer after reset or after a change from 5 MS/s. The bias node `vbn` is then within 3 mV of its
+final value, but `vcmfb` is not: it charges through the two minimum-size precharge switches with a
+time constant of about 6 ns and sits 23 mV below `vbn` when the auto-zero opens. CC stores the trip
+point of stage 1 at that tail current. During amplification `vcmfb` starts from its precharge value,
+2.7 mV below `vbn`, and the loop brings the tail back to the current stored at the auto-zero, so
+`vcmfb` falls to 0.483 V and the output common mode follows it down by more than 30 mV.
+
+## Fix
+
+The precharge switches are 1 um (NMOS) and 2 um (PMOS) wide instead of 0.3 um, so `vcmfb` follows
+`vbn` within a few millivolts by the first auto-zero. The wider pair injects about equal and opposite
+channel charge when `rst` falls. Bias bench, extracted core, every corner at the working tree after
+commit b2e8611:
+
+| Corner | First phase (mV) | Worst later phase (mV) |
+|---|---|---|
+| tt | 3.9 | 7.0 |
+| ss_cold | 3.1 | 11.6 |
+| ss_hot | -17.2 | 7.8 |
+| ff_hot | -1.2 | 1.6 |
+| fs_cold | 9.8 | 11.8 |
+
+The first phase at ss_hot still carries most of the error and holds 2.8 mV to the 20 mV limit.
