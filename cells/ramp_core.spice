@@ -24,21 +24,21 @@ XMN1 o1 g1 s1 vss sg13_lv_nmos w=18u l=0.2u as=6.12p ad=6.12p ps=36.68u pd=36.68
 XMT1A s1 vbn vss vss sg13_lv_nmos w=6.2u l=0.5u as=2.11p ad=2.11p ps=13.08u pd=13.08u ; fixed share of the tail, 3.1x MNB
 XMT1B s1 vcmfb vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; common-mode share, 2.5x MNB, sets the common-mode loop gain
 
-* Stage 2 as a 0.3x copy of stage 1, so it balances at the auto-zero point
-XMP2 o2p o1 vdd vdd sg13_lv_pmos w=3.6u l=0.13u as=1.22p ad=1.22p ps=7.88u pd=7.88u ; 0.3x MP1
-XMN2 o2n o1 s2 vss sg13_lv_nmos w=5.4u l=0.2u as=1.84p ad=1.84p ps=11.48u pd=11.48u ; 0.3x MN1
-XMT2 s2 vbn vss vss sg13_lv_nmos w=3.4u l=0.5u as=1.16p ad=1.16p ps=7.48u pd=7.48u ; 0.3x the stage-1 tail, about 34 uA
+* Stage 2 as a 0.6x copy of stage 1, so it balances at the auto-zero point
+XMP2 o2p o1 vdd vdd sg13_lv_pmos w=7.2u l=0.13u as=2.45p ad=2.45p ps=15.08u pd=15.08u ; 0.6x MP1, twice the first cut's 0.3x so o2p and o2n keep up with their drawn wiring
+XMN2 o2n o1 s2 vss sg13_lv_nmos w=10.8u l=0.2u as=3.67p ad=3.67p ps=22.28u pd=22.28u ; 0.6x MN1
+XMT2 s2 vbn vss vss sg13_lv_nmos w=6.8u l=0.5u as=2.31p ad=2.31p ps=14.28u pd=14.28u ; 0.6x the stage-1 tail, about 70 uA at tt
 
 * Set the dead zone with R_OS
-XRB o2p r1 vss rppd w=0.5u l=4u ; 2.1 kOhm at 260 Ohm/sq, fixed part
-XR2 r1 r2 vss rppd w=0.5u l=15.4u ; 8.0 kOhm, trim2
-XR1 r2 r3 vss rppd w=0.5u l=7.7u ; 4.0 kOhm, trim1
-XR0 r3 r4 vss rppd w=0.5u l=3.85u ; 2.0 kOhm, trim0
-XRD1 vss vss vss rppd w=0.5u l=3.85u ; dummy
-XRD2 vss vss vss rppd w=0.5u l=3.85u ; dummy
-XMB2 r1 trim2_bar r2 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bypass of trim2, 18 kOhm um at VGS 0.5 V (table ron_nmos_tt), so a shorted segment still adds kOhms at mid-rail
-XMB1 r2 trim1_bar r3 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bypass of trim1, as XMB2
-XMB0 r3 trim0_bar r4 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bypass of trim0, twice as wide beside the smallest segment
+XRB o2p r1 vss rppd w=0.5u l=1u ; 0.55 kOhm at 260 Ohm/sq, fixed part, so that with every segment shorted the core limit-cycles at ff_hot
+XR2 r1 r2 vss rppd w=0.5u l=7.7u ; 4.0 kOhm, trim2
+XR1 r2 r3 vss rppd w=0.5u l=3.85u ; 2.0 kOhm, trim1
+XR0 r3 r4 vss rppd w=0.5u l=1.95u ; 1.0 kOhm, trim0
+XRD1 vss vss vss rppd w=0.5u l=1.95u ; dummy
+XRD2 vss vss vss rppd w=0.5u l=1.95u ; dummy
+XMB2 r1 trim2_bar r2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bypass of trim2, 9 kOhm at VGS 0.5 V (18 kOhm um, table ron_nmos_tt), so a shorted segment still adds kOhms at mid-rail
+XMB1 r2 trim1_bar r3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; bypass of trim1, as XMB2
+XMB0 r3 trim0_bar r4 vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass of trim0, twice as wide beside the smallest segment
 XMSN r4 amp_buf o2n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; opens R_OS outside amplification, wide to keep R_OS linear
 XMSP r4 amp_bar o2n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes o2n when it rises to turn MCN fully on
 

@@ -17,7 +17,7 @@ Each half contains the following, in signal order:
   bias voltage `vbn` and part from the common-mode feedback node `vcmfb`. The NMOS of the inverter
   is wide, so the tail stays in saturation at tt and keeps about 70 mV at ss_cold, and the stage
   current follows the bias current rather than the trip point of the inverter.
-- Stage 2, a 0.3x copy of stage 1 with its own tail from `vbn`. Because it is a scaled copy, it
+- Stage 2, a 0.6x copy of stage 1 with its own tail from `vbn` (0.3x until attempt 16). Because it is a scaled copy, it
   balances at the voltage that the auto-zero stores, at every corner.
 - The dead-zone resistor R_OS (rppd) between the stage-2 PMOS drain `o2p` and the stage-2 NMOS
   drain `o2n`. The stage-2 current through R_OS separates the gate voltages of the two output
@@ -73,8 +73,9 @@ before `az` falls, and `vbn` must then be within 1% of its final value.
 | MN1 | 18/0.2 um | 6.6 uA/um at VGS 0.45 V, leaves the tail its headroom |
 | MT1A, MT1B | 6.2/0.5 um, 5/0.5 um | Tail, 5.6x the bias diode, fixed share and common-mode share |
 | MPB, MNB | 0.5/0.75 um, 2/0.5 um | Bias, about 20 uA at tt, the diode at 10 uA/um so the tails saturate at a low VDS |
-| MP2, MN2, MT2 | 0.3x stage 1 | Stage 2 balances at the auto-zero point, about 34 uA at tt |
-| R_OS | rppd 0.5 um wide, 2.1 kOhm fixed plus 8, 4 and 2 kOhm trim segments | Dead zone |
+| MP2, MN2, MT2 | 0.6x stage 1: 7.2/0.13, 10.8/0.2, 6.8/0.5 um | Stage 2 balances at the auto-zero point; about 70 uA at tt (estimate, twice the 0.3x core's 34 uA), so o2p and o2n keep up with their drawn wiring (attempts 14 to 16) |
+| R_OS | rppd 0.5 um wide, 0.55 kOhm fixed plus 4, 2 and 1 kOhm trim segments | Dead zone at half the resistance for twice the stage-2 current; the fixed part is small so that with every segment shorted the core limit-cycles at ff_hot |
+| Trim bypass switches | NMOS 2, 2 and 4 um (trim2, trim1, trim0), L = 0.13 um | Twice the 0.3x core's widths, in step with the halved segments |
 | MCP, MCN | 4/0.13 um, 2/0.13 um | About 700 uA each at full drive, twice the first cut to damp ff_hot |
 | Reset and auto-zero switches | L = 0.3 um | Lower threshold, they must conduct at mid-rail at ss_cold |
 | Series R_OS switch | 4/0.13 um NMOS and PMOS | Opens R_OS outside amplification |
@@ -222,10 +223,10 @@ settle --samples 0`):
 | tt | 1.93 | 1.91 | 0.0072 | 0.17 | 3.3 | -4.2 |
 | ss_hot | 9.75 | 10.7 | 0.035 | 1.52 | 5.2 | -2.7 |
 
-Both miss residue_settle and residue_ripple, against 0.32 and 1.49 mV on the schematic. The wiring
+These figures are of the 0.3x-stage-2 core. Both miss residue_settle and residue_ripple, against 0.32 and 1.49 mV on the schematic. The wiring
 on o2p, o2n and the R_OS taps (4 to 9 fF against the 3 fF estimates) slows the final approach, and
 the remaining output-to-g1 coupling lowers the gain. The design-failure note on the extracted
-core's settling gives the runs that separate the two. The CI run gives the figures at every corner.
+core's settling gives the runs that separate the two. The CI run gives the figures at every corner. Attempt 16 (below) doubles the stage-2 current and halves R_OS; its extracted figures are in the design attempts, and cal/dz_trim.sp still holds the codes chosen for the earlier core until `make trim` is run again.
 
 ## Design attempts
 
@@ -254,3 +255,32 @@ current in auto-zero from an operating point at each corner.
 | 12 | 11 with stage 2 at 0.45x | | tt hold_pp_mv 24, ff_hot 1.90 | As 6 |
 | 13 | 11 with the output devices at 0.5x, 1.5x, 2x and 3x the first cut | as 11 | 0.5x: tt 11.6, ff_hot 3.67. 1.5x: tt 0.47, ff_hot 0.60. 2x: tt 0.32, ss_hot 3.65 (1.67, 0.66 and 1.84 at codes 1, 2 and 4), ss_cold 0.29, ff_hot 0.39 (ripple_mv 0.64), fs_cold 0.16. 3x: tt 0.29, ss_cold 0.53, ff_hot 0.55 (ripple_mv 1.18), fs_cold 0.27 | 2x is the core described here, with a 3 fF wire estimate added on `o1` |
 | Testbench check | First cut with 20 um top-plate switches in the testbench | | ss_cold 0.68 with lin_mv 0.16 instead of 11.3 | The slow-corner lin_mv of the testbench comes from the top-plate reset, not from the core |
+
+### Attempts on the extracted core
+
+From attempt 14 on, every figure is extracted unless marked. Rows marked "harness" come from a copy
+of the settle deck that signoff wrote for `signoff sim signoff/ringadc.toml settle --corner ss_hot
+--samples 0` (build/, not committed), with the core's subcircuit replaced by the output of `signoff
+extract signoff/ramp_core.toml ramp_core` or an edited copy of it, the corner's model sections,
+temperature and supply swapped in, and the trim code set in the copy; it reproduces the signoff
+figures of the same netlist exactly (ss_hot, code 3: residues 0 and 1 at 0.259 and 0.181 mV in
+both). "Short" means the first two conversions only (residues +0.75 and -0.75 V), so `err_mv` is the
+worse of those two and no hold is run. Rows marked "signoff" are `signoff sim signoff/ringadc.toml
+settle --corner CORNER --samples 0 --at trim_code=CODE` on the drawn core. Stage-2 scale k means
+MP2, MN2, MT2 and the trim bypass switches k times wider and every rppd k times shorter, so the
+dead-zone voltage stays put.
+
+| Attempt | Change | Figures (err_mv unless named) | Finding |
+|---|---|---|---|
+| 14 | None: the committed core, drawn (0.3x stage 2, 2.1 kOhm fixed part) | signoff, ss_hot code 2: 9.75, ripple 10.7, hold 0.035, lin 1.52, offset 5.22, gain -2.7% (as CI). Waveform (harness, saved): both halves and vcmfb (0.449 to 0.464 V) ring with a 5 to 6 ns period that decays slowly | The final approach is underdamped, not a slow creep |
+| 14a | Old drawn netlist, stage-2 scale k (edited netlist, old wiring) | harness short, ss_hot code 2: k = 1.5: 4.62; k = 2: 1.22 (residue 1 0.30); k = 3: 2.17 (residue 1 0.09) | More stage-2 current at the same dead zone damps the approach; 2x is enough |
+| 14b | 14a at k = 2, rppd a further 0.6x or 1.4x | harness short, ss_hot code 2: 2.52 (ripple 3.30), 4.80 | The dead zone of code 2 at k = 2 is near the best at ss_hot |
+| 14c | 14a at k = 2, common-mode sense capacitors 11 fF | harness short, ss_hot code 2: 1.61 | Not the lever |
+| 14d | 14a at k = 2, every extracted capacitor on o2p, o2n and r1 to r4 halved | harness short, ss_hot code 2: 1.48 (residue 1 0.27) | With twice the stage-2 current the second-stage wiring no longer sets the settling |
+| 14e | 14a at k = 2, ff_hot | harness, ff_hot code 1, full: 0.53, ripple 0.59, hold 0.0012, lin 0.34, offset 4.22, gain -5.2%. rppd a further 0.5x: 1.46, ripple 4.0, hold 0.018 | Halving R_OS rings but holds no limit cycle |
+| 14f | 14a at k = 2 with every trim segment replaced by 1 Ohm (fixed part 1.05 kOhm and the series switch left) | harness, ff_hot, full: 39.9, ripple 75.6, hold_pp_mv 53.1 | With the segments shorted the core limit-cycles at ff_hot, as design review R16 wants |
+| 15 | Drawn: stage 2 0.6x; R_OS from o2p: 4.8 kOhm trim2 with a 4 um PMOS bypass (gate trim2_buf), 1.05 kOhm fixed, 2.4 and 1.2 kOhm trim1 and trim0 with 4 um NMOS bypasses, each switch at the end of the chain where it has gate drive | harness short: ss_hot codes 3 to 7: 8.45, 1.32, 4.20, 4.03, 2.47; tt codes 2 to 5: 6.52, 3.89, 2.44, 4.51; ff_hot codes 2 and 3: 11.7, 9.75; ff_hot code 4, full: 4.06, hold 0.0012; ff_hot code 3 with the o2p, o2n and tap capacitors halved: 5.79 | Worse than 14a at every corner; rejected |
+| 16 | Drawn: stage 2 0.6x (k = 2); R_OS 0.55 kOhm fixed plus 4, 2 and 1 kOhm, NMOS bypasses 2, 2 and 4 um, in the first cut's order. Area 6423 um2 (135.3 by 47.5 um) | harness short: ss_hot codes 2 to 5: 3.44, 0.26 (ripple 0.84), 3.85, 1.79; ff_hot codes 2 to 4: 0.37 (ripple 0.85), 1.18, 3.31; tt codes 2 to 4: 1.13, 0.78 (ripple 0.76), 1.68; ss_cold codes 3 and 4: 0.99, 1.01; fs_cold codes 2 and 3: 0.62 (ripple 0.63), 1.64. Signoff, ss_hot code 3, full: 4.40 (residue +0.375 V; the others 0.18 to 0.95), ripple 4.31, hold 0.017, lin 2.21, offset 2.64, gain -3.8% | The core described here. Better than 14 at every corner tried, but not yet within 1 mV and 0.5 mV at any corner; the best code shifts by one between residues, so two-residue sweeps mislead |
+| 16c | 16 with every trim segment replaced by 1 Ohm (0.55 kOhm fixed part and the series switch left), the planted fault's condition | harness, ff_hot, full: 67.7, ripple 98.0, hold_pp_mv 80.6 | Limit cycle at ff_hot, so ramp_stability can catch a short of every segment |
+| 16a | 16 with the output devices 0.75x | harness short, code 3: tt 1.84, ss_hot 1.05 | Worse |
+| 16b | 16 with the series R_OS switches 2 um | harness short, code 3: tt 4.87, ss_hot 1.68 | Worse |

@@ -123,6 +123,11 @@ gain (see the design-failure note on the extracted core's settling).
 | Extracted wiring | 415 fF |
 | Fault dummy_short | caught by LVS (one rppd more in the layout) |
 
+With stage 2 at 0.6x and the shorter R_OS of attempt 16 (doc/ramp_core.md) the script draws the core
+at 135.3 um by 47.5 um (6423 um²), and `signoff run signoff/ramp_core.toml` gives SIGNOFF PASS (DRC,
+LVS, pex, corebias at every corner, fault dummy_short caught), run in the h-ramp worktree before the
+commit that brought attempt 16. The tables below still describe the earlier core.
+
 The wiring capacitance of each inner node is the sum of every extracted capacitor on it, to the
 substrate and to other nets (extracted).
 

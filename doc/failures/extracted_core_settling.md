@@ -36,3 +36,23 @@ ss_hot 9.75 mV with -2.7%. The gain error is removed by the weight fit in dc16, 
 was sized against 3 fF wire estimates on o2p and o2n, and needs either less wiring there or more
 stage-2 current against the drawn loads. residue_settle and residue_ripple stand in
 `signoff/pending`.
+
+## Second fix: twice the stage-2 current
+
+The waveform of the drawn core at ss_hot (code 2) shows no slow creep but an underdamped ring: both
+halves and vcmfb swing with a 5 to 6 ns period that has not died out 15 ns into the phase. With the
+stage-2 devices and trim switches made k times wider and every rppd k times shorter in a copy of the
+extracted netlist, ss_hot (code 2, first two residues) read 4.62 mV at k = 1.5 and 1.22 mV at k = 2,
+against 9.75; halving every capacitor on o2p, o2n and the R_OS taps at k = 2 then changed nothing
+(1.48 mV). The o2p and o2n poles scale with the stage-2 current, so twice the current makes the
+drawn wiring as harmless as the 3 fF estimates were. A drawn variant that moved the trim2 segment
+next to o2p with a PMOS bypass was worse at every corner (doc/ramp_core.md, attempt 15).
+
+The core now has stage 2 at 0.6x of stage 1 (about 70 uA at tt) and R_OS at 0.55 kOhm fixed plus
+4, 2 and 1 kOhm (attempt 16). Drawn and extracted, with the code of each corner chosen from the
+first two residues, ss_hot reads 0.26 mV (code 3), ff_hot 0.37 (code 2), tt 0.78 (code 3), ss_cold
+0.99 (code 3) and fs_cold 0.62 (code 2), with ripple 0.6 to 0.85 mV. The full settle bench at ss_hot,
+code 3, still reads 4.40 mV on the +0.375 V residue (signoff sim, extracted, ss_hot, trim_code=3),
+so the fix is partial: residue_settle and residue_ripple stay pending until `make trim` has chosen
+codes for this core and the ripple is under 0.5 mV. The recorded codes in cal/dz_trim.sp belong to
+the previous core.
