@@ -280,7 +280,7 @@ dead-zone voltage stays put.
 | 14e | 14a at k = 2, ff_hot | harness, ff_hot code 1, full: 0.53, ripple 0.59, hold 0.0012, lin 0.34, offset 4.22, gain -5.2%. rppd a further 0.5x: 1.46, ripple 4.0, hold 0.018 | Halving R_OS rings but holds no limit cycle |
 | 14f | 14a at k = 2 with every trim segment replaced by 1 Ohm (fixed part 1.05 kOhm and the series switch left) | harness, ff_hot, full: 39.9, ripple 75.6, hold_pp_mv 53.1 | With the segments shorted the core limit-cycles at ff_hot, as design review R16 wants |
 | 15 | Drawn: stage 2 0.6x; R_OS from o2p: 4.8 kOhm trim2 with a 4 um PMOS bypass (gate trim2_buf), 1.05 kOhm fixed, 2.4 and 1.2 kOhm trim1 and trim0 with 4 um NMOS bypasses, each switch at the end of the chain where it has gate drive | harness short: ss_hot codes 3 to 7: 8.45, 1.32, 4.20, 4.03, 2.47; tt codes 2 to 5: 6.52, 3.89, 2.44, 4.51; ff_hot codes 2 and 3: 11.7, 9.75; ff_hot code 4, full: 4.06, hold 0.0012; ff_hot code 3 with the o2p, o2n and tap capacitors halved: 5.79 | Worse than 14a at every corner; rejected |
-| 16 | Drawn: stage 2 0.6x (k = 2); R_OS 0.55 kOhm fixed plus 4, 2 and 1 kOhm, NMOS bypasses 2, 2 and 4 um, in the first cut's order. Area 6423 um2 (135.3 by 47.5 um) | harness short: ss_hot codes 2 to 5: 3.44, 0.26 (ripple 0.84), 3.85, 1.79; ff_hot codes 2 to 4: 0.37 (ripple 0.85), 1.18, 3.31; tt codes 2 to 4: 1.13, 0.78 (ripple 0.76), 1.68; ss_cold codes 3 and 4: 0.99, 1.01; fs_cold codes 2 and 3: 0.62 (ripple 0.63), 1.64. Signoff, ss_hot code 3, full: 4.40 (residue +0.375 V; the others 0.18 to 0.95), ripple 4.31, hold 0.017, lin 2.21, offset 2.64, gain -3.8%. Signoff, tt code 3, full: 0.78, ripple 0.76, hold 0.0056, lin 0.44, offset 3.70, gain -4.1% | The core described here. Better than 14 at every corner tried, but not yet within 1 mV and 0.5 mV at any corner; the best code shifts by one between residues, so two-residue sweeps mislead |
+| 16 | Drawn: stage 2 0.6x (k = 2); R_OS 0.55 kOhm fixed plus 4, 2 and 1 kOhm, NMOS bypasses 2, 2 and 4 um, in the first cut's order. Area 6423 um2 (135.3 by 47.5 um) | harness short: ss_hot codes 2 to 5: 3.44, 0.26 (ripple 0.84), 3.85, 1.79; ff_hot codes 2 to 4: 0.37 (ripple 0.85), 1.18, 3.31; tt codes 2 to 4: 1.13, 0.78 (ripple 0.76), 1.68; ss_cold codes 3 and 4: 0.99, 1.01; fs_cold codes 2 and 3: 0.62 (ripple 0.63), 1.64. Signoff, ss_hot code 3, full: 4.40 (residue +0.375 V; the others 0.18 to 0.95), ripple 4.31, hold 0.017, lin 2.21, offset 2.64, gain -3.8%. Signoff, tt code 3, full: 0.78, ripple 0.76, hold 0.0056, lin 0.44, offset 3.70, gain -4.1%. Signoff, ff_hot code 2, full: 0.67, ripple 0.85, hold 0.0010, lin 0.33, offset 4.03, gain -5.2% | The core described here. Better than 14 at every corner tried, but not yet within 1 mV and 0.5 mV at any corner; the best code shifts by one between residues, so two-residue sweeps mislead |
 | 16c | 16 with every trim segment replaced by 1 Ohm (0.55 kOhm fixed part and the series switch left), the planted fault's condition | harness, ff_hot, full: 67.7, ripple 98.0, hold_pp_mv 80.6 | Limit cycle at ff_hot, so ramp_stability can catch a short of every segment |
 | 16a | 16 with the output devices 0.75x | harness short, code 3: tt 1.84, ss_hot 1.05 | Worse |
 | 16b | 16 with the series R_OS switches 2 um | harness short, code 3: tt 4.87, ss_hot 1.68 | Worse |

@@ -53,6 +53,6 @@ The core now has stage 2 at 0.6x of stage 1 (about 70 uA at tt) and R_OS at 0.55
 first two residues, ss_hot reads 0.26 mV (code 3), ff_hot 0.37 (code 2), tt 0.78 (code 3), ss_cold
 0.99 (code 3) and fs_cold 0.62 (code 2), with ripple 0.6 to 0.85 mV. The full settle bench at ss_hot,
 code 3, still reads 4.40 mV on the +0.375 V residue (signoff sim, extracted, ss_hot, trim_code=3),
-and tt, code 3, reads 0.78 mV with 0.76 mV of ripple (signoff sim, extracted, tt, trim_code=3), so the fix is partial: residue_settle and residue_ripple stay pending until `make trim` has chosen
+and tt, code 3, reads 0.78 mV with 0.76 mV of ripple (signoff sim, extracted, tt, trim_code=3) and ff_hot, code 2, 0.67 mV with 0.85 mV of ripple (signoff sim, extracted, ff_hot, trim_code=2), so the fix is partial: residue_settle and residue_ripple stay pending until `make trim` has chosen
 codes for this core and the ripple is under 0.5 mV. The recorded codes in cal/dz_trim.sp belong to
 the previous core.
