@@ -633,11 +633,14 @@ def write(rows, spaced):
     for row, placed in rows.items():
         taps = [item for item in placed if item.element.kind in ("ntap1", "ptap1")]
         ends = {min(taps, key=lambda item: item.x)} if taps else set()
+        rail = taps[0].element.net if taps else None
         for item in placed:
             for pin, local in item.element.pins.items():
                 net, x = item.nets[pin], snap(item.point(local))
                 # Supply pins take the rail, only the leftmost tap reaches the channel for the label
-                if net in SUPPLIES and item.element.kind != "cmim":
+                # A pin on the other row's supply (a gate tied high in the n-channel row) is routed
+                # like a signal, because the rail under it carries the wrong supply.
+                if net in SUPPLIES and item.element.kind != "cmim" and net == rail:
                     rails[row].append((x, local[1]))
                     if item not in ends:
                         continue
