@@ -43,8 +43,10 @@ Xtd0 d0b d0t vdd vss cdac1_inv
 * smpt drives 64 um of enable PMOS and smpb 32 um of enable NMOS over both sides
 Xbsmp smp smpb vdd vss cdac1_inv wp=8u wn=4u
 Xtsmp smpb smpt vdd vss cdac1_inv wp=16u wn=8u
+* smpet drives 12 um of top-plate NMOS at L = 0.3 um (about 40 fF), smped the dummies
 Xbsmpe smpe smpeb vdd vss cdac1_inv
-Xtsmpe smpeb smpet vdd vss cdac1_inv
+Xtsmpe smpeb smpet vdd vss cdac1_inv wp=4u wn=2u
+Xdsmpe smpet smped vdd vss cdac1_inv wp=2u wn=1u
 Xbrst rst rstb vdd vss cdac1_inv
 Xtrst rstb rstt vdd vss cdac1_inv
 
@@ -157,15 +159,21 @@ XCFP1 xp outp cap_cmim w=4.472u l=4.472u ; feedback unit 2 of 2
 XCFN0 xn outn cap_cmim w=4.472u l=4.472u ; feedback unit 1 of 2
 XCFN1 xn outn cap_cmim w=4.472u l=4.472u ; feedback unit 2 of 2
 
-* Top-plate switches to VCM
-* Transmission gates at mid-rail. L = 0.3 um lowers Vth by about 0.1 V against minimum length
-* (table gmid_nmos), so the gates still conduct at ss_cold. 5 um each settles the top plate within
-* the 25 ns of tracking; wider gates inject enough charge to move the ring amplifier's output
-* common mode by over 20 mV at fs_cold (ramp_step bench).
-XTPN xp smpet vcm vss sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
-XTPP xp smpeb vcm vdd sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
-XTNN xn smpet vcm vss sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
-XTNP xn smpeb vcm vdd sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; see above
+* Top-plate switches
+* The array current while tracking is differential, so it flows through the bridge from xp to xn
+* and the pairs to VCM only hold the common mode. The bridge is NMOS alone with half-size dummies
+* on each plate, because its channel charge then splits evenly and the dummies cancel it at every
+* corner, where a PMOS partner balanced at tt left 14 mV of output common mode at ff_hot. The
+* dummies turn on one gate after the bridge turns off, so both charges land after the ring
+* amplifier's auto-zero. L = 0.3 um lowers Vth by about 0.1 V against minimum length (table
+* gmid_nmos), so every switch still conducts at mid-rail at ss_cold.
+XTPN xp smpet vcm vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; common mode only, 8 kohm at ss_cold still settles the top plates in tracking
+XTPP xp smpeb vcm vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; transmission-gate partner, small so its early edge injects little
+XTNN xn smpet vcm vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XTPN
+XTNP xn smpeb vcm vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XTPP
+XBR xp smpet xn vss sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 6 mV across the plates at 40 mV/ns at tt against 38 mV with 5 um pairs alone
+XDBP xp smped xp vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy, 4 um of the nominal 5 um leaves the bias bench's common mode inside that of the 5 um pairs at tt, ff_hot and ss_cold
+XDBN xn smped xn vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XDBP
 
 * Wire loads
 Cwxp xp vss 15f ; wire estimate, top-plate bus over the array
