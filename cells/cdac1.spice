@@ -161,18 +161,18 @@ XCFN1 xn outn cap_cmim w=4.472u l=4.472u ; feedback unit 2 of 2
 
 * Top-plate switches
 * The array current while tracking is differential, so it flows through the bridge from xp to xn
-* and the pairs to VCM only hold the common mode. The bridge is NMOS alone with half-size dummies
-* on each plate, because its channel charge then splits evenly and the dummies cancel it at every
-* corner, where a PMOS partner balanced at tt left 14 mV of output common mode at ff_hot. The
+* and the pairs to VCM only hold the common mode. The bridge is NMOS alone with a dummy on each
+* plate, because its channel charge then splits evenly and a dummy of the same type tracks it over
+* the corners, where a PMOS partner balanced at tt left 14 mV of output common mode at ff_hot. The
 * dummies turn on one gate after the bridge turns off, so both charges land after the ring
 * amplifier's auto-zero. L = 0.3 um lowers Vth by about 0.1 V against minimum length (table
 * gmid_nmos), so every switch still conducts at mid-rail at ss_cold.
-XTPN xp smpet vcm vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; common mode only, 8 kohm at ss_cold still settles the top plates in tracking
+XTPN xp smpet vcm vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the common mode only, the array current is differential
 XTPP xp smpeb vcm vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; transmission-gate partner, small so its early edge injects little
 XTNN xn smpet vcm vss sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XTPN
 XTNP xn smpeb vcm vdd sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XTPP
-XBR xp smpet xn vss sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 6 mV across the plates at 40 mV/ns at tt against 38 mV with 5 um pairs alone
-XDBP xp smped xp vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy, 4 um of the nominal 5 um leaves the bias bench's common mode inside that of the 5 um pairs at tt, ff_hot and ss_cold
+XBR xp smpet xn vss sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 6 mV between the plates at 40 mV/ns at tt, where 5 um pairs alone left 38 mV at the sampling instant
+XDBP xp smped xp vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; dummy, 4 um rather than half the bridge keeps bias.cm_err_mv under that of 5 um pairs at tt and ff_hot, and each 0.1 um moves it by about 1 mV
 XDBN xn smped xn vss sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as XDBP
 
 * Wire loads

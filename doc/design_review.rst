@@ -169,8 +169,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
    * - V6
      - serious
      - The 16-sample sine at 20 MS/s, tt, leaves about 49 dB against 0.2 LSB worst at 5 MS/s.
-     - Project row convert_sndr, at least 56 dB at both speeds. The cause is the slope-dependent top-plate offset of cdac1 (``doc/failures/slope_offset.md``), not fixed yet.
-     - ``convert`` (``convert_sndr``), pending at 20 MS/s.
+     - Project row convert_sndr, at least 56 dB at both speeds. The cause was the slope-dependent top-plate offset of cdac1 (``doc/failures/slope_offset.md``). A bridge switch from xp to xn now carries the array current.
+     - ``convert`` (``convert_sndr``), 59.3 dB at 20 MS/s and 60.2 dB at 5 MS/s at tt on the extracted core.
    * - V7
      - serious
      - d_cosim gives every output 200 ps while the routed outputs arrive up to 0.99 ns late.
