@@ -71,8 +71,9 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 
 .control
 * Start from zero: the idle comparators' latches leave the operating point without a unique
-* solution at the cold corners, and enable comes at 20 ns.
-tran 50p 420n uic
+* solution at the cold corners, and enable comes at 20 ns. The 500 ps step limit lets the solver
+* cross the last 200 ns, where nothing switches, in long steps.
+tran 500p 420n uic
 let tfinal = ten + 400n
 let t100 = ten + 100n
 let t50 = ten + 50n
