@@ -76,8 +76,9 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 
 .control
 * Start from zero: the idle comparators' latches leave the operating point without a unique
-* solution at the cold corners, and enable comes at 20 ns.
-tran 20p 250n uic
+* solution at the cold corners, and enable comes at 20 ns. A 30 ps step limit reads the same
+* figures as 20 ps to within 0.02 mV; 50 ps moved them by 0.07 mV.
+tran 30p 250n uic
 let vres = v(xadc.outp) - v(xadc.outn)
 
 * first amplification after enable
