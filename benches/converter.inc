@@ -12,7 +12,6 @@
 * 1e-4 and 1 that the block benches use; a code needs no sub-millivolt waveform.
 .options reltol=1e-3 xtrtol=7
 
-.param tclk = 2.5n
 .param tedge = 50p
 .param vcm = {vdd/2}
 
@@ -32,8 +31,14 @@ Rinn inns vinn 50
 * first conversion starts on the edge at 11.25 ns. Reset starts high for a moment because the
 * model's outputs stay at zero until it sees an edge. smp is low until that edge, which gives the
 * bootstrap capacitors 11.25 ns of hold before the first sample.
-Vclk clks 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Vrstn rstns 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0 5n 0 {5n+tedge} {vdd})
+
+* Drive the clock as events
+* An analog clock put four breakpoints into every cycle, and a third of the run's steps went to
+* its ramps, which nothing analog sees. benches/clock.txt keeps the edges where the bridge saw
+* the 50 ps ramps cross its threshold (26 ps late) and lasts 2 us.
+aclock [ dclk ] clocksource
+.model clocksource d_source input_file="$ROOT/benches/clock.txt"
 
 * Trim word
 Vt2 t2s 0 {vdd*trim_b2}
@@ -45,8 +50,8 @@ Rt0 t0s trim0 100
 
 * Sequencer
 * The bridges carry no delay of their own; d_cosim adds a register's clock-to-output.
-abridgein [ cc4 cc3 cc2 cc1 cc0 calp lpp c2p c1p rstns clks ]
-+ [ dcc4 dcc3 dcc2 dcc1 dcc0 dcal dlp dcmp2 dcmp1 drstn dclk ] tobits
+abridgein [ cc4 cc3 cc2 cc1 cc0 calp lpp c2p c1p rstns ]
++ [ dcc4 dcc3 dcc2 dcc1 dcc0 dcal dlp dcmp2 dcmp1 drstn ] tobits
 .model tobits adc_bridge in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p
 aseq [ dcc4 dcc3 dcc2 dcc1 dcc0 dcal dlp dcmp2 dcmp1 drstn dclk ]
 + [ dsmp dsmpe daz drst damp den dsmp2 dcmp1clk dcmp2clk
