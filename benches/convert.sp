@@ -12,6 +12,12 @@ Whole converter on a sine near Nyquist
 
 .include $ROOT/benches/converter.inc
 
+* Clock through a bridge
+* The sampling instants of the sine follow the bridge's view of the ramps, so this bench keeps the
+* analog clock. The event clock of dc16 changed codes here and moved max_err_lsb by 0.9 LSB.
+Vclk clks 0 pulse(0 {vdd} 1.25n {tedge} {tedge} {1.25n-tedge} 2.5n)
+abridgeclk [ clks ] [ dclk ] tobits
+
 * Input
 Vinps inps 0 sin({vcm} {amp/2} {fin} 0 0 17)
 Vinns inns 0 sin({vcm} {-amp/2} {fin} 0 0 17)

@@ -1,8 +1,8 @@
 * Converter harness
 * Shared by the whole-converter benches: supplies and references through their source
-* impedances, the bench clock, the sequencer in d_cosim with its bridges, and the converter. The
-* including deck drives inps/inns (input sources), calp/cc4..cc0 (cal and cal_code), lpp (lp) and
-* sets tstop.
+* impedances, reset, the sequencer in d_cosim with its bridges, and the converter. The including
+* deck drives the digital clock dclk, inps/inns (input sources), calp/cc4..cc0 (cal and cal_code)
+* and lpp (lp), and sets tstop.
 
 .include $ROOT/cells/ringadc.spice
 .include $ROOT/cal/dz_trim.sp
@@ -26,19 +26,12 @@ Rrn vrns vrefn 5
 Rinp inps vinp 50
 Rinn inns vinn 50
 
-* Clock and reset
+* Reset
 * Rising clock edges fall at 1.25 ns + k x 2.5 ns; reset releases at 5 ns, so the sequencer's
 * first conversion starts on the edge at 11.25 ns. Reset starts high for a moment because the
 * model's outputs stay at zero until it sees an edge. smp is low until that edge, which gives the
 * bootstrap capacitors 11.25 ns of hold before the first sample.
 Vrstn rstns 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0 5n 0 {5n+tedge} {vdd})
-
-* Drive the clock as events
-* An analog clock put four breakpoints into every cycle, and a third of the run's steps went to
-* its ramps, which nothing analog sees. benches/clock.txt keeps the edges where the bridge saw
-* the 50 ps ramps cross its threshold (26 ps late) and lasts 2 us.
-aclock [ dclk ] clocksource
-.model clocksource d_source input_file="$ROOT/benches/clock.txt"
 
 * Trim word
 Vt2 t2s 0 {vdd*trim_b2}

@@ -14,6 +14,13 @@ Whole converter at 16 DC inputs
 * fewer iterations a step. The codes match a 50 ps gear run, see the failure note on run time.
 .options method=trap abstol=1e-10
 
+* Drive the clock as events
+* An analog clock put four breakpoints into every cycle, and a third of the run's steps went to
+* its ramps, which nothing analog sees. benches/clock.txt keeps the edges where the bridge saw
+* the 50 ps ramps cross its threshold (26 ps late) and lasts 2 us.
+aclock [ dclk ] clocksource
+.model clocksource d_source input_file="$ROOT/benches/clock.txt"
+
 * Input of each conversion: two to settle the bias, twelve for the weight fit (pairs at the
 * stage-1 boundaries 7/8, 15/16 and 23/24, two levels half an LSB apart), sixteen across full
 * scale with two on the bin edges next to zero, one to finish stage 2
