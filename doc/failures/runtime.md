@@ -39,3 +39,106 @@ the new deck took 26847 steps at tt against 33220 for the previous deck, and 262
 ss_hot, ss_cold and ff_hot. Its CPU times there, 602 to 656 s, were taken with five to seven of
 the machine's eight cores busy, against 609 s for the previous deck at tt on a quieter machine, so
 compare the step counts or the hand runs above, which shared one load.
+
+## Step limits and the event clock
+
+The clean-clone run took about 250 CPU-minutes against a budget of 200, so every converter bench
+was timed again on the extracted core. The runs below are hand runs of the deck that `signoff sim`
+wrote at commit a4c841e (`ngspice -b run.sp` in a copy of the run folder, with `rusage all`
+added), or `signoff sim` runs where marked. A change was accepted when every printed figure moved
+by less than 5% of its limit at tt, and for settle and dc16 also at ss_hot.
+
+Note that the machine was shared with other simulations, and two runs of exactly the same deck
+differed by up to 16% in CPU time. Compare the timepoints (accepted plus rejected) and the Newton
+iterations first. A profile of the first 160 ns of dc16 put half of the samples in the PSP model's
+evaluation and another 15% in the math library under it, so the cost of a run is set by the
+model evaluations, and neither the saved vectors nor the output size matter.
+
+### Bias
+
+The bias bench ran its last 200 ns, where nothing switches, at the 50 ps step limit. With a 500 ps
+limit the solver crosses that stretch in long steps.
+
+| Run (bias, tt) | Timepoints | Iterations | CPU time | err_pct | err50_pct | cm_err_mv |
+|---|---|---|---|---|---|---|
+| 50 ps, `signoff sim` at a4c841e | | | 128 s | 0.14717 | 0.14086 | 10.221 |
+| 500 ps, hand run | 2788 | 9163 | 47 s | 0.14817 | 0.14173 | 10.064 |
+| 500 ps, `signoff sim` at 8770deb | | | 56 s | 0.14817 | 0.14173 | 10.064 |
+
+### Settling at 5 MS/s
+
+The lpsettle bench ran at a 20 ps step limit. Its figures depend on the limit through the
+solution itself, not only through the interpolation of the measures, because breakpoints placed
+exactly at the measured instants left the 50 ps run's figures where they were.
+
+| Run (lpsettle, tt) | Timepoints | Iterations | CPU time | err_mv | ripple_mv | lead_shift_mv | cm_err_mv |
+|---|---|---|---|---|---|---|---|
+| 20 ps, `signoff sim` at a4c841e | | | 142 s | 1.8621 | 1.8502 | 0.0331 | 11.242 |
+| 25 ps | 10656 | 24653 | 116 s | 1.8660 | 1.8553 | 0.0329 | 11.279 |
+| 30 ps, accepted | 9059 | 21266 | 110 s | 1.8754 | 1.8676 | 0.0330 | 11.267 |
+| 30 ps, `signoff sim` at b7c01bb | | | 92 s | 1.8754 | 1.8676 | 0.0330 | 11.267 |
+| 50 ps | 5842 | 14463 | 75 s | 1.9280 | 1.9066 | 0.0309 | 11.255 |
+| 50 ps, breakpoints at the measured instants | 5847 | 14454 | 62 s | 1.9283 | 1.9174 | 0.0317 | 11.277 |
+
+### Residue settling
+
+Nothing was accepted for the settle bench, which stays at gear, reltol 1e-4 and a 50 ps step
+limit. Its steps sit at that limit almost everywhere (the median step is 50 ps), and every way of
+taking fewer of them moved ripple_mv or err_mv by more than 5% of its limit.
+
+| Run (settle, tt) | Timepoints | Iterations | CPU time | err_mv | ripple_mv | lin_mv | offset_mv |
+|---|---|---|---|---|---|---|---|
+| gear, 50 ps (deck of a4c841e) | 10788 | 28120 | 125 s | 1.9273 | 1.9079 | 0.1660 | 3.2982 |
+| trap | 10095 | 25840 | 119 s | 1.8663 | 1.8471 | 0.1663 | 3.3033 |
+| reltol 1e-3 | 9377 | 22530 | 116 s | 1.9656 | 1.9449 | 0.1665 | 3.3000 |
+| abstol 1e-10 | 10788 | 26739 | 127 s | 1.9266 | 1.9074 | 0.1661 | 3.2979 |
+| KLU in place of Sparse 1.3 | 10784 | 28129 | 147 s | 1.9273 | 1.9079 | 0.1664 | 3.2983 |
+| 60 ps | 9390 | 25041 | 140 s | 1.9655 | 1.9474 | 0.1663 | 3.2935 |
+| 100 ps, breakpoints at the measured instants | 6684 | 18947 | 106 s | 2.1505 | 2.1505 | 0.1758 | 3.2705 |
+| 200 ps | 4658 | 14504 | 80 s | 2.1903 | 1.9675 | 0.1991 | 3.2539 |
+
+hold_pp_mv read 0.0072 mV in every run. The settle bench is now the largest share of a whole run
+(23 runs for its rows and 5 more for the planted fault trim_polarity), and its cost is set by the
+50 ps limit that its figures need.
+
+### Whole converter
+
+The sequencer's clock was an analog pulse read through an adc_bridge. Its two ramps put four
+breakpoints into every 2.5 ns cycle, and after a breakpoint ngspice cuts the next step to a tenth
+of the time to the one after. Binned by clock phase, the first 360 ns of dc16 at tt took 1009 of
+its 7002 timepoints within 100 ps of the rising ramp and 1096 at the falling ramp, although the
+converter only sees the sequencer's outputs, 200 ps later. The dc16 deck now drives the clock
+from a d_source that reads `benches/clock.txt`, and the harness leaves the clock to the deck. The
+file's edges lie where the bridge had detected the ramps (26 ps into each), so the sequencer runs
+on the same instants to within a few picoseconds.
+
+| Run (dc16, first 360 ns, tt) | Timepoints | Iterations | CPU time | Codes |
+|---|---|---|---|---|
+| analog clock (deck of a4c841e) | 7002 | 24339 | 116 s | reference |
+| analog clock, result bridges with 50 ps edges | 7002 | 24339 | 134 s | same |
+| d_source clock | 4809 | 18902 | 116 s, 102 s | same |
+
+Setting itl4 to 40 left the counts unchanged, so the rejected steps are truncation-error
+rejections. The first 200 ns alone took 86 s with the analog clock and 58 s with the d_source
+clock, timed back to back.
+
+Whole dc16 runs with `signoff sim` gave the same figures with both clocks. The d_source runs were
+made on the working tree that became commit 7c427bd.
+
+| Run (dc16) | CPU time | weight | max_err_lsb | gain_err_pct | code_low | code_high |
+|---|---|---|---|---|---|---|
+| tt, analog clock (a4c841e) | 507 s | 31.833 | 0.6143 | -0.0089 | 20 | 1003 |
+| tt, d_source clock | 480 s | 31.833 | 0.6143 | -0.0089 | 20 | 1003 |
+| ss_hot, analog clock (a4c841e) | 542 s | 32 | 1.2 | 0.0977 | 19 | 1003 |
+| ss_hot, d_source clock | 322 s | 32 | 1.2 | 0.0977 | 19 | 1003 |
+
+The convert bench keeps the analog clock. With the d_source clock (commit 7c427bd, tt, lp 0) the
+codes of its sine record changed and max_err_lsb moved by 0.88 LSB, because a sample of the
+moving input lies close enough to a code edge for a few picoseconds to matter. The hand run below
+is the 7c427bd deck with the analog clock put back, which is the deck of a4c841e.
+
+| Run (convert, tt, lp 0) | CPU time | max_err_lsb | sndr_db | power_mw | aperture_ps |
+|---|---|---|---|---|---|
+| analog clock, hand run | 449 s | 2.8643 | 48.51 | 0.46477 | -360.0 |
+| d_source clock, `signoff sim` at 7c427bd | 334 s | 1.9831 | 50.81 | 0.46461 | -365 |
+| analog clock in convert.sp, `signoff sim` at bbc68c3 | 406 s | 2.8643 | 48.51 | 0.46477 | -360 |
