@@ -129,6 +129,7 @@ made on the working tree that became commit 7c427bd.
 |---|---|---|---|---|---|---|
 | tt, analog clock (a4c841e) | 507 s | 31.833 | 0.6143 | -0.0089 | 20 | 1003 |
 | tt, d_source clock | 480 s | 31.833 | 0.6143 | -0.0089 | 20 | 1003 |
+| tt, d_source clock in dc16.sp (bbc68c3) | 459 s | 31.833 | 0.6143 | -0.0089 | 20 | 1003 |
 | ss_hot, analog clock (a4c841e) | 542 s | 32 | 1.2 | 0.0977 | 19 | 1003 |
 | ss_hot, d_source clock | 322 s | 32 | 1.2 | 0.0977 | 19 | 1003 |
 
