@@ -1,8 +1,8 @@
 * Converter harness
 * Shared by the whole-converter benches: supplies and references through their source
-* impedances, the bench clock, the sequencer in d_cosim with its bridges, and the converter. The
-* including deck drives inps/inns (input sources), calp/cc4..cc0 (cal and cal_code), lpp (lp) and
-* sets tstop.
+* impedances, reset, the sequencer in d_cosim with its bridges, and the converter. The including
+* deck drives the digital clock dclk, inps/inns (input sources), calp/cc4..cc0 (cal and cal_code)
+* and lpp (lp), and sets tstop.
 
 .include $ROOT/cells/ringadc.spice
 .include $ROOT/cal/dz_trim.sp
@@ -12,7 +12,6 @@
 * 1e-4 and 1 that the block benches use; a code needs no sub-millivolt waveform.
 .options reltol=1e-3 xtrtol=7
 
-.param tclk = 2.5n
 .param tedge = 50p
 .param vcm = {vdd/2}
 
@@ -27,12 +26,11 @@ Rrn vrns vrefn 5
 Rinp inps vinp 50
 Rinn inns vinn 50
 
-* Clock and reset
+* Reset
 * Rising clock edges fall at 1.25 ns + k x 2.5 ns; reset releases at 5 ns, so the sequencer's
 * first conversion starts on the edge at 11.25 ns. Reset starts high for a moment because the
 * model's outputs stay at zero until it sees an edge. smp is low until that edge, which gives the
 * bootstrap capacitors 11.25 ns of hold before the first sample.
-Vclk clks 0 pulse(0 {vdd} {tclk/2} {tedge} {tedge} {tclk/2-tedge} {tclk})
 Vrstn rstns 0 pwl(0 {vdd} 0.3n {vdd} {0.3n+tedge} 0 5n 0 {5n+tedge} {vdd})
 
 * Trim word
@@ -45,8 +43,8 @@ Rt0 t0s trim0 100
 
 * Sequencer
 * The bridges carry no delay of their own; d_cosim adds a register's clock-to-output.
-abridgein [ cc4 cc3 cc2 cc1 cc0 calp lpp c2p c1p rstns clks ]
-+ [ dcc4 dcc3 dcc2 dcc1 dcc0 dcal dlp dcmp2 dcmp1 drstn dclk ] tobits
+abridgein [ cc4 cc3 cc2 cc1 cc0 calp lpp c2p c1p rstns ]
++ [ dcc4 dcc3 dcc2 dcc1 dcc0 dcal dlp dcmp2 dcmp1 drstn ] tobits
 .model tobits adc_bridge in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p
 aseq [ dcc4 dcc3 dcc2 dcc1 dcc0 dcal dlp dcmp2 dcmp1 drstn dclk ]
 + [ dsmp dsmpe daz drst damp den dsmp2 dcmp1clk dcmp2clk
