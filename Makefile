@@ -4,7 +4,7 @@ ROOT := $(CURDIR)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables trim test signoff check clean
+.PHONY: all tables clock trim test signoff check clean
 
 all: cosim gds
 
@@ -14,6 +14,10 @@ include layout/Makefile.inc
 # Regenerate the committed sizing tables
 tables:
 	$(PYTHON) tools/sizing_tables.py
+
+# Regenerate the committed event clock of dc16
+clock:
+	$(PYTHON) tools/bench_clock.py
 
 # Search the dead-zone trim at every corner and rewrite cal/dz_trim.sp
 # Each corner runs alone because every run rewrites its own block of the record.
