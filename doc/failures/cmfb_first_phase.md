@@ -30,3 +30,25 @@ commit b2e8611:
 | fs_cold | 9.8 | 11.8 |
 
 The first phase at ss_hot still carries most of the error and holds 2.8 mV to the 20 mV limit.
+
+## With the top-plate bridge of cdac1
+
+The bridge that fixed the stage-1 slope offset (see the note on stage-1 decisions offset by the
+input slope) leaves only 1 um pairs to hold the top-plate common mode. When `en` rises, the
+stage-1 gates swing by about 170 mV through CC, and at ss_hot the top plates are still 62 mV below
+VCM when the first auto-zero opens. The first amplify phase then starts from a larger common-mode
+step, and the common-mode loop still rings at its end (the output common mode swings between -12
+and -28 mV over the last 10 ns). Later phases end within 7 mV. Bias bench, extracted core, ss_hot,
+hand runs of the deck that signoff wrote, at commit 17411fc:
+
+| Variant | First phase (mV) | Worst later phase (mV) |
+|---|---|---|
+| As built (precharge 1 and 2 um, pairs 1 um) | -21.0 | 3.5 |
+| Precharge 2 and 4 um | -25.2 | 3.0 |
+| Precharge 3 and 6 um | -29.9 | 2.5 |
+| Pairs to VCM 2 um | -25.9 | 6.3 |
+| Pairs to VCM 3 um | -25.7 | 9.5 |
+
+ss_cold reads 9.7 mV (`signoff sim`, same commit). None of the variants brings the first phase at
+ss_hot under 20 mV, so `cmfb_startup` stands in `signoff/pending`. A fix needs more damping in the
+common-mode loop at ss_hot, or a top-plate common mode that the enable transient does not move.
