@@ -50,5 +50,7 @@ hand runs of the deck that signoff wrote, at commit 17411fc:
 | Pairs to VCM 3 um | -25.7 | 9.5 |
 
 ss_cold reads 9.7 mV (`signoff sim`, same commit). None of the variants brings the first phase at
-ss_hot under 20 mV, so `cmfb_startup` stands in `signoff/pending`. A fix needs more damping in the
-common-mode loop at ss_hot, or a top-plate common mode that the enable transient does not move.
+ss_hot under 20 mV at the old trim code (2). With the code that `make trim` then chose for ss_hot
+(7, a wider dead zone), the bias bench reads 19.1 mV at ss_hot, 9.6 at ss_cold, 5.2 at tt, 4.8 at
+ff_hot and 4.3 at fs_cold (`signoff sim signoff/ringadc.toml bias --samples 0`, extracted core,
+commit 441cff0). `cmfb_startup` is met, with 0.9 mV to spare at ss_hot.

@@ -53,6 +53,22 @@ The core now has stage 2 at 0.6x of stage 1 (about 70 uA at tt) and R_OS at 0.55
 first two residues, ss_hot reads 0.26 mV (code 3), ff_hot 0.37 (code 2), tt 0.78 (code 3), ss_cold
 0.99 (code 3) and fs_cold 0.62 (code 2), with ripple 0.6 to 0.85 mV. The full settle bench at ss_hot,
 code 3, still reads 4.40 mV on the +0.375 V residue (signoff sim, extracted, ss_hot, trim_code=3),
-and tt, code 3, reads 0.78 mV with 0.76 mV of ripple (signoff sim, extracted, tt, trim_code=3) and ff_hot, code 2, 0.67 mV with 0.85 mV of ripple (signoff sim, extracted, ff_hot, trim_code=2), so the fix is partial: residue_settle and residue_ripple stay pending until `make trim` has chosen
-codes for this core and the ripple is under 0.5 mV. The recorded codes in cal/dz_trim.sp belong to
-the previous core.
+and tt, code 3, reads 0.78 mV with 0.76 mV of ripple (signoff sim, extracted, tt, trim_code=3) and ff_hot, code 2, 0.67 mV with 0.85 mV of ripple (signoff sim, extracted, ff_hot, trim_code=2), so the fix is partial.
+
+`make trim` then chose its codes for this core on the block testbench (tt 0, ss_hot 7, ss_cold 1,
+ff_hot 1, fs_cold 0; no code met the acceptance rule). With those codes the settle bench reads
+(`signoff sim signoff/ringadc.toml settle --samples 0`, extracted core, commit 441cff0):
+
+| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.29 | 0.29 | 0.006 | 0.17 | 3.16 |
+| ss_hot | 7 | 2.47 | 2.45 | 0.087 | 0.95 | 3.00 |
+| ss_cold | 1 | 1.66 | 1.63 | 0.006 | 0.50 | 0.25 |
+| ff_hot | 1 | 0.77 | 0.73 | 0.003 | 0.13 | 3.70 |
+| fs_cold | 0 | 0.23 | 0.41 | 0.008 | 0.12 | 3.43 |
+
+tt and fs_cold now meet both settling rows, and the miss at ss_hot fell from 9.75 to 2.47 mV.
+residue_settle and residue_ripple stay in `signoff/pending` for ss_hot, ss_cold and ff_hot. The
+codes that the block testbench picks and the best codes of the full chain differ by up to four
+steps at ss_hot, because the error is not monotonic in the code: it follows where the
+underdamped approach stands at 15 ns.
