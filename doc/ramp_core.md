@@ -139,76 +139,69 @@ consecutive conversions and holds one more amplification for 100 ns. It prints `
 `ripple_mv`, `hold_pp_mv`, `lin_mv` and `offset_mv` exactly as the settle bench does, and reads its
 trim code from `cal/dz_trim.sp`. One run takes about 1.5 minutes alone.
 
-The trim search (`make trim`) swept every code at every corner with this testbench. The table gives
-the code that it recorded and that code's figures. No code met the acceptance rule at any corner.
+The trim search (`make trim`, commit 441cff0, extracted core) swept every code at every corner with
+this testbench. The table gives the code that it recorded and that code's figures. No code met the
+acceptance rule at any corner.
 
 | Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.394 | 0.4 | 8.67e-05 | 0.266 | 0.0177 |
-| ss_hot | 2 | 0.964 | 1.57 | 0.00102 | 13.8 | 0.954 |
-| ss_cold | 0 | 0.411 | 0.409 | 1.11e-05 | 13.5 | 0.977 |
-| ff_hot | 1 | 0.637 | 0.87 | 0.00131 | 0.351 | 0.0143 |
-| fs_cold | 0 | 0.211 | 0.359 | 7.03e-05 | 0.114 | 0.00125 |
+| tt | 0 | 0.352 | 0.352 | 2.19e-05 | 0.338 | 3.61 |
+| ss_hot | 7 | 2.47 | 2.46 | 0.0658 | 11.3 | 3.8 |
+| ss_cold | 1 | 0.746 | 0.744 | 4.73e-05 | 9.52 | 3.51 |
+| ff_hot | 1 | 0.776 | 0.815 | 0.014 | 0.363 | 4.15 |
+| fs_cold | 0 | 0.165 | 0.381 | 4.26e-05 | 0.124 | 4.1 |
 
-At ss_hot and ss_cold `lin_mv` is 13 to 14 mV at every code, and the zero residue sits about 14 mV
-below zero. It comes from the top-plate reset, not from the core: with 20 um top-plate switches in
-the testbench the first cut gave 0.16 mV at ss_cold instead of 11.3 mV. When tracking starts the
-bottom plates jump from the last SAR level to the new input and kick the top plates by up to 0.34 V,
-and the 5/0.3 um gates leave about 3 mV of it after 15 ns at the slow corners. The settle bench
-holds one stage-1 code, so its bottom plates barely move and it cannot show this.
+At ss_hot and ss_cold `lin_mv` is about 10 mV at every code, and the zero residue sits below zero.
+It comes from the top-plate reset of the testbench, not from the core: when tracking starts the
+bottom plates jump from the last SAR level to the new input and kick the top plates by up to
+0.34 V, and the testbench's top-plate gates leave a few millivolts of it after 15 ns at the slow
+corners. The settle bench holds one stage-1 code, so its bottom plates barely move and it cannot
+show this.
 
 Mismatch, six samples each, in the same testbench:
 
 | Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.241 to 1 | 0.257 to 0.994 | 2.57e-05 to 0.00105 | 0.245 to 0.324 | 4.53 to 14.6 |
-| tt | 2 | 0.57 to 2.33 | 0.634 to 2.31 | 2.06e-05 to 0.00105 | 0.21 to 0.471 | 4.07 to 14.9 |
-| ff_hot | 0 | 0.505 to 1.77 | 0.579 to 2.07 | 0.0032 to 0.0551 | 0.349 to 0.515 | 1.45 to 26.8 |
-| ff_hot | 1 | 0.522 to 1.79 | 0.827 to 1.94 | 0.00302 to 0.0546 | 0.309 to 0.481 | 1.83 to 26.7 |
-| fs_cold | 0 | 0.113 to 0.981 | 0.22 to 0.988 | 0.000114 to 0.000937 | 0.111 to 0.148 | 7.33 to 14.5 |
-| fs_cold | 1 | 0.136 to 1.38 | 0.349 to 1.38 | 9.69e-05 to 0.000924 | 0.0879 to 0.124 | 7.01 to 14.4 |
+| tt | 0 | 0.128 to 0.843 | 0.13 to 0.842 | 3.75e-05 to 0.000427 | 0.23 to 0.36 | 0.171 to 14.6 |
+| tt | 1 | 0.563 to 0.883 | 0.56 to 0.882 | 2.74e-05 to 0.000413 | 0.178 to 0.464 | 0.0754 to 14.5 |
+| ff_hot | 0 | 0.511 to 1.1 | 0.745 to 1.36 | 0.000226 to 0.0494 | 0.363 to 0.479 | 2.73 to 22.5 |
+| ff_hot | 1 | 0.256 to 0.863 | 0.324 to 1.11 | 0.00114 to 0.0498 | 0.316 to 0.462 | 2.55 to 22.6 |
+| fs_cold | 0 | 0.105 to 0.622 | 0.147 to 0.639 | 1.76e-05 to 0.000496 | 0.098 to 0.178 | 0.154 to 14.5 |
+| fs_cold | 2 | 0.389 to 1.92 | 0.464 to 1.92 | 5.12e-05 to 0.000451 | 0.0855 to 0.201 | 0.0618 to 14.2 |
 
-At tt code 0 keeps `err_mv` at or under 1.0 mV in every sample (sample 6 at the limit), but samples
-1 and 6 ripple by 0.55 and 0.99 mV. At ff_hot one
-sample of each code reaches 1.8 mV and every sample rings above 0.5 mV of ripple, and at fs_cold
-one sample of code 1 reaches 1.4 mV. The offset of the fitted line reaches 26.8 mV at ff_hot, more
-than the 23.4 mV of the nominal row.
+Code 0 keeps every sample within 1 mV at tt and fs_cold, but it is never accepted because it has
+no narrower neighbour. At ff_hot every sample of both codes ripples by more than 0.3 mV and the
+worst by 1.1 to 1.4 mV.
 
 ### Full chain
 
 These figures come from `benches/settle.sp` and `benches/bias.sp`, which instantiate the whole
-converter, run with `signoff sim signoff/ringadc.toml BENCH --corner CORNER --samples 0` and the codes
-of `cal/dz_trim.sp`.
+converter, run with `signoff sim signoff/ringadc.toml BENCH --samples 0` on the extracted core and the
+codes of `cal/dz_trim.sp` (commit 441cff0).
 
-| Corner | Code | settle err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | bias err_pct | err50_pct | cm_err_mv |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.32 | 0.33 | 0.0005 | 0.14 | 0.051 | 0.029 | 0.030 | 7.7 |
-| ss_hot | 2 | 2.72 | 2.67 | 0.0012 | 1.02 | 0.41 | 0.032 | 0.022 | 39.8 |
-| ss_cold | 0 | 0.77 | 0.75 | 0.001 | 0.84 | 0.079 | 0.082 | 0.027 | 47.0 |
-| ff_hot | 1 | 0.49 | 0.65 | 0.0006 | 0.29 | 0.034 | 0.039 | 0.038 | 10.3 |
-| fs_cold | 0 | 0.25 | 0.31 | 0.0008 | 0.10 | 0.031 | 0.016 | 0.018 | 12.5 |
+| Corner | Code | settle err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | bias cm_err_mv |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.29 | 0.29 | 0.006 | 0.17 | 3.16 | 5.2 |
+| ss_hot | 7 | 2.47 | 2.45 | 0.087 | 0.95 | 3.00 | 19.1 |
+| ss_cold | 1 | 1.66 | 1.63 | 0.006 | 0.50 | 0.25 | 9.6 |
+| ff_hot | 1 | 0.77 | 0.73 | 0.003 | 0.13 | 3.70 | 4.8 |
+| fs_cold | 0 | 0.23 | 0.41 | 0.008 | 0.12 | 3.43 | 4.3 |
 
 The limits are 1 mV for `err_mv`, 0.5 mV for `ripple_mv` and `hold_pp_mv`, 5.9 mV for `lin_mv`,
-23.4 mV for `offset_mv`, 1% for the bias errors and 20 mV for `cm_err_mv`.
+23.4 mV for `offset_mv` and 20 mV for `cm_err_mv`.
 
-The core meets every settling row at tt and fs_cold, `residue_settle` also at ss_cold and ff_hot,
-and `ramp_stability`, `residue_linearity`, `residue_offset`, `bias_startup` and `bias_startup_lead`
-at every corner. It misses `residue_ripple` at ss_cold (0.75 mV) and ff_hot (0.65 mV), both settling
-rows at ss_hot, where it rings at every code of the block testbench, and `cmfb_startup` at ss_hot
-and ss_cold (40 and 47 mV), on the first amplify phase after enable. The bias bench has no hold
-phase yet, so its first conversion samples through uncharged bootstrap capacitors.
+The core meets every settling row at tt and fs_cold, and `ramp_stability`, `residue_linearity`,
+`residue_offset` and `cmfb_startup` at every corner. It misses `residue_settle` and
+`residue_ripple` at ss_hot and ss_cold, and `residue_ripple` at ff_hot, where the approach is
+underdamped. The CI run gives the mismatch rows.
 
-With the six mismatch samples at tt (`signoff sim signoff/ringadc.toml settle --corner tt`) the
-settle bench gives `err_mv` 0.17 to 0.54, `ripple_mv` 0.19 to 0.53 (sample 2 over the 0.5 mV limit),
-`hold_pp_mv` up to 0.048, `lin_mv` 0.13 to 0.20 and `offset_mv` 1.0 to 30.5. The settle bench was not
-run with mismatch at ff_hot and fs_cold, and `lpsettle`, `dc16` and `convert` were not run for this
-core.
-
-The trim-polarity fault (`tests/faults/trim_polarity.patch`) turns the ff_hot code 1 into code 6.
-On a patched copy, settle at ff_hot gives `err_mv` 4.86, `ripple_mv` 4.80 and `hold_pp_mv` 0.0007,
-so it fails `residue_settle` and `residue_ripple` but not `ramp_stability`, its target. No code of
-this core holds a limit cycle at ff_hot in the block testbench (at most 0.0017 mV of hold ripple),
-with the segments shorted or inserted.
+The trim-polarity fault (`tests/faults/trim_polarity.patch`) ties the three bypass enables high, so
+every segment is shorted through its switch, which is code 0 at every corner. Settle at ff_hot with
+code 0 gives `err_mv` 0.53, `ripple_mv` 1.20 and `hold_pp_mv` 0.0016 (`signoff sim
+signoff/ringadc.toml settle --corner ff_hot --samples 0 --at trim_code=0`, extracted), so it fails
+`residue_ripple` but not `ramp_stability`, its target. The bypass NMOS sit at mid-rail and keep
+several kOhm across a shorted segment, so the dead zone never gets narrow enough to limit-cycle.
+Only with every segment replaced by 1 Ohm does the core limit-cycle at ff_hot (attempt 16c).
 
 ### Extracted core
 
@@ -226,7 +219,9 @@ settle --samples 0`):
 These figures are of the 0.3x-stage-2 core. Both miss residue_settle and residue_ripple, against 0.32 and 1.49 mV on the schematic. The wiring
 on o2p, o2n and the R_OS taps (4 to 9 fF against the 3 fF estimates) slows the final approach, and
 the remaining output-to-g1 coupling lowers the gain. The design-failure note on the extracted
-core's settling gives the runs that separate the two. The CI run gives the figures at every corner. Attempt 16 (below) doubles the stage-2 current and halves R_OS; its extracted figures are in the design attempts, and cal/dz_trim.sp still holds the codes chosen for the earlier core until `make trim` is run again.
+core's settling gives the runs that separate the two. Attempt 16 (below) doubles the stage-2
+current and halves R_OS, and the full-chain table above gives its figures with the codes that
+`make trim` chose for it.
 
 ## Design attempts
 
