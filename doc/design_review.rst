@@ -57,9 +57,10 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - Acceptance on ripple, hold and mismatch with half the limit to spare, the next narrower code
        passing ripple, and ranking against a straight-line fit.
      - ``make trim`` (``benches/trim.py``) writes ``cal/dz_trim.sp`` with the figures of every code,
-       and of the two best codes over six mismatch samples at tt, ff_hot and fs_cold. On the
-       present core no code passes that rule at any corner, so the record takes the best of the two
-       checked codes and says so. The 100 ns hold of ``settle`` catches a slow limit cycle.
+       and of the two best codes over six mismatch samples at tt, ff_hot and fs_cold, run on the
+       extracted core. On the present core no code passes that rule at any corner, so the record
+       takes the better of the two checked codes and says so (``trim_acceptance`` in
+       ``signoff/pending``). The 100 ns hold of ``settle`` catches a slow limit cycle.
    * - R7
      - minor
      - The input slews 42 mV/ns near Nyquist, so the clock edge is the wrong sampling instant.
@@ -114,11 +115,13 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - An off-by-one trim slip selects a neighbour that also passes, and a schematic patch never
        reaches a drawn core.
-     - Planted fault with an inverted trim-switch enable. The layout script draws the core from
-       ``cells/ramp_core.spice``, so the patch reaches the drawn core when the fault rebuilds it.
-     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``. The present
-       core does not limit-cycle at any code, so the fault moves residue_settle at ff_hot (4.86 mV
-       against 0.49 mV, schematic) but not ramp_stability, and it stands in ``signoff/pending``.
+     - Planted fault with the trim-switch enables tied high, so every R_OS segment is shorted. The
+       layout script draws the core from ``cells/ramp_core.spice`` and the fault's build step
+       (``make -B gds``) redraws it, so the patch reaches the drawn core.
+     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``. Not caught:
+       the bypass switches sit at mid-rail and keep several kOhm across a shorted segment, so the
+       fault equals code 0, which holds no limit cycle (settle at ff_hot, code 0, extracted:
+       hold_pp_mv 0.0016, ripple_mv 1.20). It stands in ``signoff/pending``.
    * - S1
      - serious
      - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no
@@ -160,7 +163,7 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - Core current spreads 3.2x over the corners, the stage-1 tail is in triode at ss_cold, no code meets at ss_cold and several limit-cycle at ff_hot.
      - Stage-1 tail kept in saturation at ss_cold (wider MN1, tails 5.6x a 2 um diode), current spread 1.95x, output devices doubled.
-     - ``settle`` rows at every corner, ``make trim``, the attempts in ``doc/ramp_core.md``. residue_settle and residue_ripple still miss and stand in ``signoff/pending``.
+     - ``settle`` rows at every corner, ``make trim``, the attempts in ``doc/ramp_core.md``. With stage 2 at 0.6x of stage 1 for the drawn wiring, tt and fs_cold meet every settling row on the extracted core; residue_settle and residue_ripple still miss at ss_hot (2.47 mV), ss_cold and ff_hot (ripple) and stand in ``signoff/pending``.
    * - V5
      - serious
      - smp high in reset and at t = 0, so the bootstrap capacitors never charge before the first sample.
@@ -170,7 +173,7 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - The 16-sample sine at 20 MS/s, tt, leaves about 49 dB against 0.2 LSB worst at 5 MS/s.
      - Project row convert_sndr, at least 56 dB at both speeds. The cause was the slope-dependent top-plate offset of cdac1 (``doc/failures/slope_offset.md``). A bridge switch from xp to xn now carries the array current.
-     - ``convert`` (``convert_sndr``), 59.3 dB at 20 MS/s and 60.2 dB at 5 MS/s at tt on the extracted core.
+     - ``convert`` (``convert_sndr``), 59.5 dB at 20 MS/s and 60.7 dB at 5 MS/s at tt on the extracted core (``signoff sim`` at commit 441cff0).
    * - V7
      - serious
      - d_cosim gives every output 200 ps while the routed outputs arrive up to 0.99 ns late.
@@ -209,7 +212,7 @@ that would show the case is not built, and the case stands in ``signoff/pending`
    * - V14
      - serious
      - The CI budget with the bit cells, the model and the faults exceeds 200 CPU-minutes.
-     - Shorter records (dc16 on trap with a 500 ps step, checked against 50 ps gear), budget measured.
+     - Shorter records (dc16 on trap with a 500 ps step, checked against 50 ps gear), an event clock in dc16, longer step limits in bias and lpsettle where no figure moves (``doc/failures/runtime.md``), budget measured.
      - ``.ci/run`` prints the CPU minutes of ``make check``.
    * - V15
      - minor
