@@ -7,7 +7,7 @@ a change of size or connection in the netlist needs only a rebuild.
 
 ![Core layout](ramp_core_layout.png)
 
-The picture is drawn by `layout/plot.py` from the GDS of commit 538242e.
+The picture is drawn by `layout/plot.py` from the GDS of commit f58f2ec.
 
 ## Floorplan
 
@@ -110,7 +110,7 @@ row at every corner and the planted fault `dummy_short`. To redraw the picture, 
 
 ## Results
 
-The figures come from the clean-clone CI run on commit 324536d (`signoff run
+The figures come from the clean-clone CI run on commit e27155a (`signoff run
 signoff/ramp_core.toml`, SIGNOFF PASS) and from the extraction of the same layout. Each output is
 kept off the tracks beside the stage-1 nets, because an output-to-g1 coupling lowers the residue
 gain (see the design-failure note on the extracted core's settling).
@@ -119,14 +119,13 @@ gain (see the design-failure note on the extracted core's settling).
 |---|---|
 | DRC, kit KLayout deck | no violation |
 | LVS | 87 devices and 14 ports match |
-| Area | 7007 um² (131.8 um by 53.1 um) |
-| Extracted wiring | 415 fF |
+| Area | 6423 um² (135.3 um by 47.5 um) |
+| Extracted wiring | 427 fF |
+| core_bias_startup | 0.184 % at ff_hot, at most 1 % (extracted) |
 | Fault dummy_short | caught by LVS (one rppd more in the layout) |
 
-With stage 2 at 0.6x and the shorter R_OS of attempt 16 (doc/ramp_core.md) the script draws the core
-at 135.3 um by 47.5 um (6423 um²), and `signoff run signoff/ramp_core.toml` gives SIGNOFF PASS (DRC,
-LVS, pex, corebias at every corner, fault dummy_short caught), run in the h-ramp worktree before the
-commit that brought attempt 16. The tables below still describe the earlier core.
+The table below still describes the earlier core (stage 2 at 0.3x, 7007 um²), before attempt 16
+of `doc/ramp_core.md` doubled the stage-2 devices.
 
 The wiring capacitance of each inner node is the sum of every extracted capacitor on it, to the
 substrate and to other nets (extracted).
