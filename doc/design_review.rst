@@ -83,9 +83,10 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - The planned benches cost about 280 CPU-minutes.
      - Five residues in ``settle``, 200 ps steps and loosened tolerances in whole-converter runs.
      - ``.ci/run`` prints its elapsed and CPU time. The first clean-clone run took 24.5 minutes
-       and 173 CPU-minutes on 8 cores. After the arrays were rebuilt from unit capacitors, one run on
-       a machine shared with other simulations took 226 CPU-minutes and the last, on an idle
-       machine, 27 minutes and 193 CPU-minutes, so the budget holds with little margin.
+       and 173 CPU-minutes on 8 cores. With the extracted core and the planted faults the
+       clean-clone run of commit e27155a took 34 minutes and 197.3 CPU-minutes, after the event
+       clock in dc16 and the longer step limits in bias and lpsettle, so the budget holds with
+       little margin.
    * - R11
      - minor
      - Offset, noise, kickback and DAC settling use 22.5 of the 23.4 mV overlap.

@@ -24,49 +24,49 @@ extracted netlist.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-20 (commit 324536d, `signoff run
+Figures from the clean-clone run of `.ci/run` on 2026-12-21 (commit e27155a, `signoff run
 signoff/ringadc.toml`, `build/signoff/ringadc/spec/table.md`). Every analog row simulates the
-blocks' schematics with estimated wire loads and the ring-amplifier core's extracted netlist. The
-sequencer rows are logic and its flow. The run ended in `SIGNOFF FAIL` for one stale line of
-`signoff/pending` (cmfb_startup_lp, since removed). Every other miss stands in `signoff/pending`
-with its reason, so nothing is signed off yet. The core's own configuration
-(`signoff/ramp_core.toml`) ended in `SIGNOFF PASS`: DRC and LVS clean, core_bias_startup 0.159 % at
-ff_hot (extracted), and the planted fault dummy_short caught. Where names the worst corner.
+blocks' schematics with estimated wire loads and the ring-amplifier core's extracted netlist, with
+the trim codes of `cal/dz_trim.sp`. The sequencer rows are logic and its flow. The run ended in
+`SIGNOFF OPEN`: every miss stands in `signoff/pending` with its reason, so nothing is signed off yet.
+The core's own configuration (`signoff/ramp_core.toml`) ended in `SIGNOFF PASS`: DRC and LVS clean,
+core_bias_startup 0.184 % at ff_hot (extracted), and the planted fault dummy_short caught. The
+planted fault trim_polarity is built and not caught (see `signoff/pending`). Where names the worst
+corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| `residue_settle` | at most 1 mV | 9.7543 mV | ss_hot | schematic, core extracted | missed |
-| `residue_ripple` | at most 0.5 mV | 10.691 mV | ss_hot | schematic, core extracted | missed |
-| `ramp_stability` | at most 0.5 mV | 0.0347 mV | ss_hot | schematic, core extracted | met |
-| `residue_settle_mismatch` | at most 1 mV | 14.146 mV | fs_cold sample 3 | schematic, core extracted | missed |
-| `residue_ripple_mismatch` | at most 0.5 mV | 14.236 mV | fs_cold sample 3 | schematic, core extracted | missed |
-| `bias_startup` | at most 1 % | 0.16746 % | ff_hot | schematic, core extracted | met |
-| `cmfb_startup` | at most 20 mV | 34.144 mV | ss_cold | schematic, core extracted | missed |
-| `dc_linearity` | at most 3 LSB | 1.2 LSB | ss_hot | schematic, core extracted | met |
-| `dc_linearity_mismatch` | at most 3 LSB | 0.8804 LSB | tt sample 3 | schematic, core extracted | met |
-| `convert_typical` | at most 3 LSB | 2.8555 LSB | tt lp=0 | schematic, core extracted | met |
-| `power_fast` | at most 1 mW | 0.46477 mW | tt lp=0 | schematic, core extracted | met |
-| `power_lp` | at most 0.35 mW | 0.16034 mW | tt lp=1 | schematic, core extracted | met (stretch) |
-| `noise_input` | at most 250 uV rms | none | - | schematic, core extracted | not measured: ngspice crashed at every corner (stretch) |
+| `residue_settle` | at most 1 mV | 2.4733 mV | ss_hot | schematic, core extracted | missed |
+| `residue_ripple` | at most 0.5 mV | 2.45 mV | ss_hot | schematic, core extracted | missed |
+| `ramp_stability` | at most 0.5 mV | 0.0865 mV | ss_hot | schematic, core extracted | met |
+| `residue_settle_mismatch` | at most 1 mV | 0.9507 mV | ff_hot sample 2 | schematic, core extracted | met |
+| `residue_ripple_mismatch` | at most 0.5 mV | 0.9294 mV | ff_hot sample 2 | schematic, core extracted | missed |
+| `bias_startup` | at most 1 % | 0.18854 % | ff_hot | schematic, core extracted | met |
+| `cmfb_startup` | at most 20 mV | 19.058 mV | ss_hot | schematic, core extracted | met |
+| `dc_linearity` | at most 3 LSB | 0.6667 LSB | tt | schematic, core extracted | met |
+| `dc_linearity_mismatch` | at most 3 LSB | 0.9656 LSB | tt sample 3 | schematic, core extracted | met |
+| `convert_typical` | at most 3 LSB | 0.4661 LSB | tt lp=0 | schematic, core extracted | met |
+| `power_fast` | at most 1 mW | 0.49875 mW | tt lp=0 | schematic, core extracted | met |
+| `power_lp` | at most 0.35 mW | 0.16843 mW | tt lp=1 | schematic, core extracted | met (stretch) |
+| `noise_input` | at most 250 uV rms | 453.81 uV rms | ff_hot | schematic, core extracted | missed (stretch) |
 | `sndr_model` | at least 56 dB | none | - | model, not built | not measured |
 | `model_agreement` | at most 2 mV | none | - | model, not built | not measured |
-| `seq_bench` | at most 0  | 0 | tt | logic | met |
-| `seq_reset` | at most 0  | 0 | tt | logic | met |
+| `seq_bench` | at most 0 | 0 | tt | logic | met |
+| `seq_reset` | at most 0 | 0 | tt | logic | met |
 | `flow_setup` | at least 0 ns | -1.1073 ns | tt | logic | missed |
 | `flow_hold` | at least 0 ns | 0.1161 ns | tt | logic | met |
-| `flow_route` | at most 0  | 0 | tt | logic | met |
-| `bias_startup_lead` | at most 1 % | 0.16404 % | ff_hot | schematic, core extracted | met |
-| `residue_linearity` | at most 5.9 mV | 1.523 mV | ss_hot | schematic, core extracted | met |
-| `residue_offset` | at most 23.4 mV | 5.2243 mV | ss_hot | schematic, core extracted | met |
-| `residue_linearity_mismatch` | at most 5.9 mV | 2.0181 mV | fs_cold sample 3 | schematic, core extracted | met |
-| `residue_settle_lp` | at most 1 mV | 5.3081 mV | ss_hot | schematic, core extracted | missed |
-| `residue_lead_lp` | at most 1 mV | 0.1644 mV | ss_cold | schematic, core extracted | met |
-| `residue_ripple_lp` | at most 0.5 mV | 5.5626 mV | ss_hot | schematic, core extracted | missed |
-| `cmfb_startup_lp` | at most 20 mV | 16.759 mV | ss_cold | schematic, core extracted | met |
-| `convert_sndr` | at least 56 dB | 48.54 dB | tt lp=0 | schematic, core extracted | missed |
+| `flow_route` | at most 0 | 0 | tt | logic | met |
+| `bias_startup_lead` | at most 1 % | 0.17901 % | ff_hot | schematic, core extracted | met |
+| `residue_linearity` | at most 5.9 mV | 0.94988 mV | ss_hot | schematic, core extracted | met |
+| `residue_offset` | at most 23.4 mV | 3.7033 mV | ff_hot | schematic, core extracted | met |
+| `residue_linearity_mismatch` | at most 5.9 mV | 0.27527 mV | ff_hot sample 5 | schematic, core extracted | met |
+| `residue_settle_lp` | at most 1 mV | 1.5471 mV | ss_hot | schematic, core extracted | missed |
+| `residue_lead_lp` | at most 1 mV | 0.0774 mV | ss_cold | schematic, core extracted | met |
+| `residue_ripple_lp` | at most 0.5 mV | 1.5116 mV | ss_hot | schematic, core extracted | missed |
+| `cmfb_startup_lp` | at most 20 mV | 6.5446 mV | ss_hot | schematic, core extracted | met |
+| `convert_sndr` | at least 56 dB | 59.46 dB | tt lp=0 | schematic, core extracted | met |
 
-The run took 2732 s and 251.5 CPU-minutes on 8 cores, against a budget of 200, while the
-crossed-corner configuration ran beside it at lower priority.
+The run took 2012 s and 197.3 CPU-minutes on 8 cores, against a budget of 200.
 
 
 ## Use
@@ -82,10 +82,11 @@ every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts
 | `make` | Builds the sequencer's Verilator model and draws the core into `build/gds/ramp_core.gds` | 1 min | `build/` |
 | `signoff sim signoff/ringadc.toml convert --corner tt --at lp=0 --samples 0` | One whole conversion of 16 sine samples near Nyquist at 20 MS/s, on the extracted core | 8 to 11 min on one core | `build/signoff/ringadc.sim.convert/spec/convert/tt_lp_0.0/` (deck, log, figures), `spec/table.md` |
 | `signoff sim signoff/ringadc.toml settle --corner ss_hot --samples 0` | Residue settling of the interstage loop at one corner | 3 min | `build/signoff/ringadc.sim.settle/` |
-| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 46 min on 8 cores (251.5 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
-| `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp` | about 75 min (eight 1.5-minute block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
+| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 34 min on 8 cores (197 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
+| `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp`; exits 1 while no code meets the acceptance rule | about 50 min with `TRIM_JOBS=5` (eight block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
 | `signoff run corners/crossed.toml` | Each block's shortest bench at the crossed corners, outside CI | 15 min on 8 cores | `doc/corners.md` holds the last figures |
 | `make tables` | Regenerates the gm/ID, switch-resistance and inverter-delay tables | 5 min | `doc/tables/` |
+| `make clock` | Regenerates the event clock of the dc16 bench | seconds | `benches/clock.txt` |
 
 Start a long run in the background. signoff prints each bench as it finishes.
 
