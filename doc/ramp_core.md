@@ -79,6 +79,7 @@ before `az` falls, and `vbn` must then be within 1% of its final value.
 | MCP, MCN | 4/0.13 um, 2/0.13 um | About 700 uA each at full drive, twice the first cut to damp ff_hot |
 | Reset and auto-zero switches | L = 0.3 um | Lower threshold, they must conduct at mid-rail at ss_cold |
 | Series R_OS switch | 4/0.13 um NMOS and PMOS | Opens R_OS outside amplification |
+| CMFB precharge switches | 1/0.13 um NMOS, 2/0.13 um PMOS | `vcmfb` follows `vbn` within a few mV by the first auto-zero, 12.5 ns after enable, and the two channel charges roughly cancel |
 
 The sizes come from the gm/ID and on-resistance tables in `doc/tables/`. Estimated wire loads are
 explicit capacitors on `g1`, `o1`, `o2p`, `o2n`, `out` and `vcmfb`.
