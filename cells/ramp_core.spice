@@ -30,7 +30,7 @@ XMN2 o2n o1 s2 vss sg13_lv_nmos w=10.8u l=0.2u as=3.67p ad=3.67p ps=22.28u pd=22
 XMT2 s2 vbn vss vss sg13_lv_nmos w=6.8u l=0.5u as=2.31p ad=2.31p ps=14.28u pd=14.28u ; 0.6x the stage-1 tail, about 70 uA at tt
 
 * Set the dead zone with R_OS
-XRB o2p r1 vss rppd w=0.5u l=1u ; 0.55 kOhm at 260 Ohm/sq, fixed part, so that with every segment shorted the core limit-cycles at ff_hot
+XRB o2p r1 vss rppd w=0.5u l=1u ; 0.55 kOhm at 260 Ohm/sq, fixed part, small enough that with the segments removed (1 Ohm each) the core limit-cycles at ff_hot; the bypass switches leave kOhms, so code 0 does not
 XR2 r1 r2 vss rppd w=0.5u l=7.7u ; 4.0 kOhm, trim2
 XR1 r2 r3 vss rppd w=0.5u l=3.85u ; 2.0 kOhm, trim1
 XR0 r3 r4 vss rppd w=0.5u l=1.95u ; 1.0 kOhm, trim0

@@ -74,7 +74,7 @@ before `az` falls, and `vbn` must then be within 1% of its final value.
 | MT1A, MT1B | 6.2/0.5 um, 5/0.5 um | Tail, 5.6x the bias diode, fixed share and common-mode share |
 | MPB, MNB | 0.5/0.75 um, 2/0.5 um | Bias, about 20 uA at tt, the diode at 10 uA/um so the tails saturate at a low VDS |
 | MP2, MN2, MT2 | 0.6x stage 1: 7.2/0.13, 10.8/0.2, 6.8/0.5 um | Stage 2 balances at the auto-zero point; about 70 uA at tt (estimate, twice the 0.3x core's 34 uA), so o2p and o2n keep up with their drawn wiring (attempts 14 to 16) |
-| R_OS | rppd 0.5 um wide, 0.55 kOhm fixed plus 4, 2 and 1 kOhm trim segments | Dead zone at half the resistance for twice the stage-2 current; the fixed part is small so that with every segment shorted the core limit-cycles at ff_hot |
+| R_OS | rppd 0.5 um wide, 0.55 kOhm fixed plus 4, 2 and 1 kOhm trim segments | Dead zone at half the resistance for twice the stage-2 current; the fixed part is small enough that with the segments removed (1 Ohm each) the core limit-cycles at ff_hot, while code 0, with the segments shorted through their switches, does not |
 | Trim bypass switches | NMOS 2, 2 and 4 um (trim2, trim1, trim0), L = 0.13 um | Twice the 0.3x core's widths, in step with the halved segments |
 | MCP, MCN | 4/0.13 um, 2/0.13 um | About 700 uA each at full drive, twice the first cut to damp ff_hot |
 | Reset and auto-zero switches | L = 0.3 um | Lower threshold, they must conduct at mid-rail at ss_cold |
