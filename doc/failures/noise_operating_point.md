@@ -43,3 +43,14 @@ Run with `signoff sim signoff/ringadc.toml noise --corner CORNER`, schematic, as
 
 The stretch row `noise_input` (250 uV) is missed at every corner. The two auto-zero terms, the
 stored noise on CC and the amplification term taken equal to it, dominate.
+
+## Crash with the extracted core
+
+Once every converter row ran on the drawn core, the noise bench ended with ngspice exit code -11 at
+every corner and printed no figure. The deck probed `xadc.xramp.xhp.g1`, the schematic's
+hierarchical name, while the extracted netlist is flat and names that net `xhp_g1`, and ngspice's
+noise analysis crashes on an output node that does not exist. The deck now probes
+`xadc.xramp.xhp_g1` and `xadc.xramp.xhn_g1`, and the estimate has a figure at every corner
+(399 uV at tt and 392 uV at fs_cold in the clean-clone run of commit e27155a, extracted core).
+With `--schematic` the same probe names a missing node, so a schematic run of this bench needs the
+hierarchical names back.
