@@ -122,7 +122,9 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``. Not caught:
        the bypass switches sit at mid-rail and keep several kOhm across a shorted segment, so the
        fault equals code 0, which holds no limit cycle (settle at ff_hot, code 0, extracted:
-       hold_pp_mv 0.0016, ripple_mv 1.20). It stands in ``signoff/pending``.
+       hold_pp_mv 0.0016, ripple_mv 1.20). Wider bypasses that limit-cycle with every segment
+       shorted cost ff_hot settling (0.99 against 0.77 mV, attempts 16d to 16g of the core's
+       document), so the fault stands in ``signoff/pending``.
    * - S1
      - serious
      - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no

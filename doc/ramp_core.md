@@ -204,6 +204,17 @@ signoff/ringadc.toml settle --corner ff_hot --samples 0 --at trim_code=0`, extra
 several kOhm across a shorted segment, so the dead zone never gets narrow enough to limit-cycle.
 Only with every segment replaced by 1 Ohm does the core limit-cycle at ff_hot (attempt 16c).
 
+Stronger bypasses were tried in attempts 16d to 16g. At ff_hot a 1/0.13 um NMOS with its gate at
+VDD has 4.3 kOhm at 0.63 V and a PMOS with its gate at 0 V has 7.2 kOhm (operating point with 10 mV
+across the device), so a switch that shorts a 1 kOhm segment at mid-rail must be several um wide,
+and its junctions then load the chain between `o2p` and `o2n`. The limit cycle sets in at ff_hot
+when the shorted chain falls below roughly 2.9 kOhm, while the best code there has about 4 kOhm (both
+estimated from these device resistances).
+Only attempt 16g, with 4, 4 and 8 um bypasses and a 0.2 kOhm fixed part, limit-cycles with every
+segment shorted, and it moves the best ff_hot settling from 0.77 to 0.99 mV against the 1 mV limit.
+That would weaken the design, so the core keeps the bypasses of attempt 16 and the fault stands in
+`signoff/pending`.
+
 ### Extracted core
 
 The converter benches simulate the drawn core's extracted netlist. Two changes came with it. CC and
@@ -265,6 +276,9 @@ worse of those two and no hold is run. Rows marked "signoff" are `signoff sim si
 settle --corner CORNER --samples 0 --at trim_code=CODE` on the drawn core. Stage-2 scale k means
 MP2, MN2, MT2 and the trim bypass switches k times wider and every rppd k times shorter, so the
 dead-zone voltage stays put.
+For 16d to 16g the harness is the corner's own settle deck from the clean-clone CI run of commit
+21d5927, and a drawn variant's netlist is what `signoff run signoff/ramp_core.toml --only lvs,pex`
+extracted from a copy of the project with the edited cell, redrawn by `make gds`.
 
 | Attempt | Change | Figures (err_mv unless named) | Finding |
 |---|---|---|---|
@@ -280,3 +294,7 @@ dead-zone voltage stays put.
 | 16c | 16 with every trim segment replaced by 1 Ohm (0.55 kOhm fixed part and the series switch left), the planted fault's condition | harness, ff_hot, full: 67.7, ripple 98.0, hold_pp_mv 80.6 | Limit cycle at ff_hot, so ramp_stability can catch a short of every segment |
 | 16a | 16 with the output devices 0.75x | harness short, code 3: tt 1.84, ss_hot 1.05 | Worse |
 | 16b | 16 with the series R_OS switches 2 um | harness short, code 3: tt 4.87, ss_hot 1.68 | Worse |
+| 16d | 16 with transmission-gate bypasses, NMOS 4, 4 and 8 um with PMOS 8, 8 and 16 um beside them (gates trim2_buf to trim0_buf), schematic core | harness, ff_hot, full, codes 0, 2, 4 and 7: 7.90 (ripple 13.2, hold 0.0010), 9.04, 6.07, 7.57; the committed core on the same harness: 0.053, 0.57, 1.32, 3.58 | The switch junctions on r1 to r4 double the error even at code 7, where every bypass is off |
+| 16e | 16 with ideal resistors in place of the bypass switches, schematic core, code 0 | harness, ff_hot, full: 1 Ohm: hold_pp_mv 4.29 (ripple 37.7); 500 Ohm: 0.30, ripple 2.20, hold 0.0011; 1.5 kOhm: 0.18, hold 0.0007 | The schematic core limit-cycles only when the shorted chain is near its fixed part alone |
+| 16f | 16 with NMOS bypasses 4, 4 and 8 um (16f1), or 3, 3 and 6 um with a 0.2 kOhm fixed part (16f2), drawn and extracted | harness, ff_hot, full: 16f1 code 0: 4.59, ripple 6.45, hold 0.265; code 1: 0.57, ripple 1.38. 16f2 code 0: 4.88, hold 0.214; codes 1 to 3: 0.76 (ripple 1.30), 0.80 (ripple 0.86), 1.07; tt codes 2 to 4: 1.04, 0.74 (ripple 0.73), 2.11 | Neither limit-cycles with every segment shorted (hold_pp_mv under 0.5), so the fault would still not be caught. The 16f2 drawing fails DRC (salicide-block and extraction-block spacing at the 1 by 0.7 um fixed resistor) and was simulated only |
+| 16g | 16 with NMOS bypasses 4, 4 and 8 um and a 0.2 kOhm fixed part (1 by 0.7 um), drawn (the fixed resistor as in 16f2, DRC not run) and extracted | harness, ff_hot, full, code 0: 9.29, ripple 9.95, hold_pp_mv 2.03; codes 1 to 5: 0.99 (ripple 2.42), 1.18, 1.41, 4.08, 4.96. tt codes 0 to 2: 0.28 (ripple 1.14), 0.34 (ripple 0.36), 1.28 | Limit cycle with every segment shorted, so the fault would be caught, but the best ff_hot code now settles to 0.99 mV (0.77 mV with 16) and its ripple grows; rejected as a weaker design |

@@ -19,3 +19,11 @@ No fix yet. Transmission-gate bypasses (PMOS beside each NMOS) and wider switche
 the real dead zone so narrow that every code rang at tt (23.9 mV with code 0, 7.1 mV with code 6,
 wide top-plate switches in the bench). The core keeps the NMOS bypasses, so the trim steps are not
 binary, and the code must be found by the trim search at each corner.
+
+On the drawn core of attempt 16 the same cause keeps the planted fault `trim_polarity` from being
+caught. With every bypass enable tied high the chain still has several kOhm at ff_hot, so the core
+holds no limit cycle and `ramp_stability` passes. Transmission gates doubled the settling error at
+every code through their junction capacitance on the chain, and wider NMOS bypasses limit-cycled with
+every segment shorted only at 4, 4 and 8 um with a 0.2 kOhm fixed part, where the best ff_hot code
+settles to 0.99 mV instead of 0.77 mV. Attempts 16d to 16g in the core's document give the figures.
+The core keeps its bypasses, and the fault stands in `signoff/pending`.
