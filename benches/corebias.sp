@@ -82,7 +82,7 @@ Xdac2 outp outn x2p x2n high low low low low low smp2 vrefp vrefn vcm vdd 0 cdac
 
 .control
 * Start from zero with the bias off; enable comes at 20 ns
-tran 50p 420n uic
+tran 500p 420n uic
 let tfinal = ten + 400n
 let t100 = ten + 100n
 let t50 = ten + 50n

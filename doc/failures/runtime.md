@@ -65,6 +65,21 @@ limit the solver crosses that stretch in long steps.
 | 500 ps, hand run | 2788 | 9163 | 47 s | 0.14817 | 0.14173 | 10.064 |
 | 500 ps, `signoff sim` at 8770deb | | | 56 s | 0.14817 | 0.14173 | 10.064 |
 
+### Core bias
+
+The core's own bias bench (corebias) ran its 420 ns at the 50 ps step limit, as bias once did. Hand
+runs of the deck that `signoff run signoff/ramp_core.toml` wrote in the clean-clone run of commit
+21d5927 (extracted core) compare the two limits.
+
+| Run (corebias) | CPU time | err_pct | err50_pct | cm_err_mv |
+|---|---|---|---|---|
+| tt, 50 ps | 130 s | 0.13294 | 0.08408 | 67.69 |
+| tt, 500 ps, accepted | 55 s | 0.12776 | 0.07870 | 66.96 |
+| ff_hot, 50 ps | 127 s | 0.18423 | 0.24046 | 36.76 |
+| ff_hot, 500 ps, accepted | 46 s | 0.18057 | 0.23845 | 38.30 |
+
+Only err_pct is judged (core_bias_startup, at most 1%), and it moved by less than 0.01%.
+
 ### Settling at 5 MS/s
 
 The lpsettle bench ran at a 20 ps step limit. Its figures depend on the limit through the
