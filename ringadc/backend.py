@@ -5,9 +5,27 @@ LSB = 1.5 / 1024
 NOMINAL_WEIGHT = 32.0
 
 
+def finite(values, what):
+    """Values as floats, every one of them finite."""
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{what} is not numeric: {error}") from error
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{what} holds a NaN or an infinite value")
+    return values
+
+
+def _weight(weight):
+    weight = float(finite(weight, "the stage-1 weight"))
+    if weight <= 0:
+        raise ValueError(f"the stage-1 weight must be positive, got {weight}")
+    return weight
+
+
 def combine(d1, d2, weight=NOMINAL_WEIGHT):
     """Output code W * D1 + D2 - 16, real-valued, clipped to 0..1023."""
-    code = weight * np.asarray(d1, dtype=float) + np.asarray(d2, dtype=float) - 16
+    code = _weight(weight) * finite(d1, "D1") + finite(d2, "D2") - 16
     return np.clip(code, 0, 1023)
 
 
@@ -17,7 +35,8 @@ def calibrated(d1, d2, weight):
     A weight above 32 means that a stage-2 step is smaller than its nominal 23.4 mV at the
     ring-amplifier output, so W * D1 + D2 counts in those smaller steps and is scaled by 32 / W.
     """
-    code = (weight * np.asarray(d1, dtype=float) + np.asarray(d2, dtype=float) - 16) * NOMINAL_WEIGHT / weight
+    weight = _weight(weight)
+    code = (weight * finite(d1, "D1") + finite(d2, "D2") - 16) * NOMINAL_WEIGHT / weight
     return np.clip(code, 0, 1023)
 
 
@@ -26,7 +45,7 @@ def fit_weight(pairs):
 
     Each pair is (d1_a, d2_a, d1_b, d2_b) for the same input, so W * (d1_b - d1_a) = d2_a - d2_b.
     """
-    pairs = np.asarray(pairs, dtype=float)
+    pairs = finite(pairs, "a weight-fit pair")
     if pairs.ndim != 2 or pairs.shape[1] != 4 or pairs.shape[0] < 1:
         raise ValueError("weight fit needs rows of (d1_a, d2_a, d1_b, d2_b)")
     step = pairs[:, 2] - pairs[:, 0]
@@ -36,10 +55,12 @@ def fit_weight(pairs):
 
 
 def _paired(vin, codes):
-    vin = np.asarray(vin, dtype=float)
-    codes = np.asarray(codes, dtype=float)
-    if vin.shape != codes.shape or vin.size < 3:
+    vin = finite(vin, "an input")
+    codes = finite(codes, "a code")
+    if vin.ndim != 1 or vin.shape != codes.shape or vin.size < 3:
         raise ValueError("linearity needs three inputs or more, each with its code")
+    if np.ptp(vin) == 0:
+        raise ValueError("every input is the same, so no line can be drawn")
     return vin, codes
 
 
@@ -64,7 +85,7 @@ def bestfit_with_delay(instants, level_at, codes, span=1e-9, step=5e-12):
     A switch opens before its gate's 50% point, so the true sampling instants sit a fixed delay
     from the measured edges. The delay that gives the smallest rms error is returned with them.
     """
-    instants = np.asarray(instants, dtype=float)
+    instants = finite(instants, "a sampling instant")
     best = None
     for delay in np.arange(-span, span + step / 2, step):
         errors = bestfit_errors(level_at(instants + delay), codes)
@@ -76,8 +97,10 @@ def bestfit_with_delay(instants, level_at, codes, span=1e-9, step=5e-12):
 
 def worst(errors):
     """Largest error magnitude, with its sign."""
-    errors = np.asarray(errors, dtype=float)
-    return float(errors[np.argmax(np.abs(errors))])
+    errors = finite(errors, "an error")
+    if errors.size == 0:
+        raise ValueError("there is no error to pick the worst of")
+    return float(errors.flat[np.argmax(np.abs(errors))])
 
 
 def gain_error_pct(vin, codes):

@@ -28,8 +28,8 @@ def sine_fit(times, samples, frequency, iterations=50, tolerance=1e-12):
     Returns (a, b, c, frequency) and the residual of every sample, in input order.
     """
     times, samples = _checked(times, samples)
-    if not frequency > 0:
-        raise ValueError("the start frequency must be positive")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError("the start frequency must be positive and finite")
 
     # Fit from the first instant, so that w t stays small
     local = times - times[0]
@@ -65,11 +65,18 @@ def sndr_db(times, samples, frequency):
 
 def fit_error_power(residual):
     """Error power of a fit's residual per degree of freedom."""
-    return float(np.sum(np.asarray(residual) ** 2)) / (np.size(residual) - PARAMETERS)
+    residual = np.asarray(residual, dtype=float)
+    if residual.ndim != 1 or residual.size < MIN_SAMPLES:
+        raise ValueError(f"a residual needs {MIN_SAMPLES} samples or more, got {residual.size}")
+    if not np.all(np.isfinite(residual)):
+        raise ValueError("the residual holds a NaN or an infinite value")
+    return float(np.sum(residual ** 2)) / (residual.size - PARAMETERS)
 
 
 def fit_sndr_db(a, b, residual):
     """SNDR of a fit already made: (a, b) of the tone and the residual of every sample."""
+    if not (np.isfinite(a) and np.isfinite(b)):
+        raise ValueError("the fitted tone holds a NaN or an infinite value")
     error = fit_error_power(residual)
     if error <= 0:
         raise ValueError("the record has no error to measure")

@@ -14,10 +14,18 @@ class Waveform:
     def __init__(self, time, vectors):
         self.time = np.asarray(time, dtype=float)
         self.vectors = {name: np.asarray(v, dtype=float) for name, v in vectors.items()}
-        if self.time.size < 2:
+        if self.time.ndim != 1 or self.time.size < 2:
             raise WaveformError("waveform has fewer than two points")
+        if not np.all(np.isfinite(self.time)):
+            raise WaveformError("time holds a NaN or an infinite value")
         if not np.all(np.diff(self.time) > 0):
             raise WaveformError("time is not strictly increasing")
+        for name, values in self.vectors.items():
+            if values.shape != self.time.shape:
+                raise WaveformError(
+                    f"vector {name} has {values.size} points, time has {self.time.size}")
+            if not np.all(np.isfinite(values)):
+                raise WaveformError(f"vector {name} holds a NaN or an infinite value")
 
     def __getitem__(self, name):
         if name not in self.vectors:
@@ -27,6 +35,8 @@ class Waveform:
     def at(self, name, instants):
         """Values of one vector at the given instants, by linear interpolation."""
         instants = np.atleast_1d(np.asarray(instants, dtype=float))
+        if not np.all(np.isfinite(instants)):
+            raise WaveformError("an instant asked for is a NaN or infinite")
         if instants.size and (instants.min() < self.time[0] or instants.max() > self.time[-1]):
             raise WaveformError(
                 f"instant outside the waveform ({self.time[0]:.4g} to {self.time[-1]:.4g} s): "
@@ -81,7 +91,12 @@ def read_wrdata(path, names):
 def crossings(time, values, level, falling=True):
     """Instants where a waveform crosses a level, interpolated between samples."""
     time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float) - level
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise WaveformError("crossings need one value for each instant")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values)) and np.isfinite(level)):
+        raise WaveformError("a waveform or its level holds a NaN or an infinite value")
+    values = values - level
     if falling:
         index = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
     else:

@@ -121,3 +121,49 @@ def test_errors_come_back_in_input_order():
         assert np.argmin(errors) == 3
     reversed_errors = endpoint_errors(vin[::-1], codes[::-1])
     assert np.argmax(reversed_errors) == 4
+
+
+@pytest.mark.parametrize("errors", [[0.5, np.nan, -2.0], [], ["0.5", "x"]], ids=["nan", "empty", "text"])
+def test_worst_of_a_bad_list_fails(errors):
+    with pytest.raises(ValueError):
+        worst(errors)
+
+
+def test_worst_keeps_its_sign_in_either_order():
+    assert worst([0.5, -2.0, 1.5]) == -2.0
+    assert worst([1.5, -2.0, 0.5]) == -2.0
+    assert worst([2.5, -2.0]) == 2.5
+    assert worst([-2.0, 2.5]) == 2.5
+
+
+def test_codes_of_bad_stage_codes_fail():
+    with pytest.raises(ValueError, match="D1"):
+        combine(np.nan, 32)
+    with pytest.raises(ValueError, match="D2"):
+        calibrated(16, [32, np.inf], 32.0)
+    for weight in (0.0, -32.0, np.nan):
+        with pytest.raises(ValueError, match="weight"):
+            calibrated(16, 32, weight)
+    with pytest.raises(ValueError, match="pair"):
+        fit_weight([(7, 40, 8, np.nan)])
+
+
+def test_linearity_of_bad_sweeps_fails():
+    vin = np.linspace(-0.7, 0.7, 5)
+    codes = vin / LSB + 511.5
+    for function in (endpoint_errors, bestfit_errors, gain_error_pct):
+        with pytest.raises(ValueError, match="NaN"):
+            function(np.where(vin > 0.6, np.nan, vin), codes)
+        with pytest.raises(ValueError, match="NaN"):
+            function(vin, np.where(vin > 0.6, np.nan, codes))
+        with pytest.raises(ValueError, match="same"):
+            function(np.full(5, 0.1), codes)
+
+
+def test_delay_fit_of_a_bad_input_fails():
+    instants = 5e-9 + np.arange(16) / 20e6
+    codes = np.arange(16.0)
+    with pytest.raises(ValueError, match="NaN"):
+        bestfit_with_delay(instants, lambda times: np.full(times.shape, np.nan), codes)
+    with pytest.raises(ValueError, match="instant"):
+        bestfit_with_delay(np.where(codes > 3, np.nan, instants), lambda times: times, codes)

@@ -58,3 +58,13 @@ def test_settle_window_past_the_run_fails():
     wave = Waveform(np.linspace(0, 10e-9, 11), {"res": np.zeros(11)})
     with pytest.raises(WaveformError):
         settle_figures(wave, "res", 0.0, 15e-9, 17.5e-9)
+
+
+def test_bad_inputs_of_the_residue_code_fail():
+    with pytest.raises(ValueError):
+        stage1_level([15, np.nan])
+    with pytest.raises(WaveformError, match="NaN"):
+        fit_residue_gain([0.01, np.nan, 0.02], [16, 16, 16], [0.1, 0.2, 0.3])
+    wave = Waveform(np.linspace(0, 20e-9, 21), {"res": np.zeros(21)})
+    with pytest.raises(WaveformError, match="finite"):
+        settle_figures(wave, "res", np.nan, 15e-9, 17.5e-9)

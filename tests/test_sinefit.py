@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ringadc.sinefit import sine_fit, sndr_db
+from ringadc.sinefit import fit_error_power, fit_sndr_db, sine_fit, sndr_db
 
 
 def record(count, cycles, rate, amplitude=400.0, offset=511.5, phase=0.3):
@@ -69,3 +69,35 @@ def test_mismatched_instants_fail():
     times, samples, frequency = record(16, 7, 20e6)
     with pytest.raises(ValueError):
         sndr_db(times[:-1], samples, frequency)
+
+
+@pytest.mark.parametrize("residual", [
+    [0.1, np.nan, 0.2, -0.1, 0.0, 0.1, -0.2, 0.3],
+    [0.1, -0.2, 0.0, 0.1],
+    [],
+    [[0.1, 0.2], [0.3, 0.4], [0.1, 0.2], [0.3, 0.4]],
+], ids=["nan", "four samples", "empty", "two-dimensional"])
+def test_fit_figures_of_a_bad_residual_fail(residual):
+    with pytest.raises(ValueError):
+        fit_error_power(residual)
+    with pytest.raises(ValueError):
+        fit_sndr_db(300.0, 100.0, residual)
+
+
+@pytest.mark.parametrize("a, b", [(np.nan, 100.0), (300.0, np.inf)])
+def test_fit_sndr_of_a_bad_tone_fails(a, b):
+    with pytest.raises(ValueError, match="tone"):
+        fit_sndr_db(a, b, np.full(16, 0.5))
+
+
+def test_fit_sndr_of_a_good_residual_is_unchanged():
+    # Tone power 400^2 / 2 over 12 LSB^2 / (16 - 4)
+    residual = np.array([1.0, -1.0] * 6 + [0.0] * 4)
+    assert fit_sndr_db(400.0, 0.0, residual) == pytest.approx(10 * np.log10(80000), abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency", [np.nan, np.inf, -1e6])
+def test_bad_start_frequency_fails(frequency):
+    times, samples, _ = record(16, 7, 20e6)
+    with pytest.raises(ValueError, match="frequency"):
+        sine_fit(times, samples, frequency)

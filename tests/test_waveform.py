@@ -3,7 +3,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from ringadc.waveform import WaveformError, crossings, read_wrdata
+from ringadc.waveform import Waveform, WaveformError, crossings, read_wrdata
 
 CASES = pathlib.Path(__file__).parent / "cases"
 NAMES = ["v(xadc.outp)", "v(xadc.outn)"]
@@ -41,3 +41,26 @@ def test_crossings_find_each_falling_edge_only():
     rises = crossings(time, square, 0.6, falling=False)
     assert falls == pytest.approx([2e-9, 6e-9, 10e-9][: len(falls)], abs=2e-11)
     assert rises == pytest.approx([4e-9, 8e-9], abs=2e-11)
+
+
+def test_waveform_of_bad_vectors_fails():
+    time = np.linspace(0, 1e-9, 5)
+    with pytest.raises(WaveformError, match="res"):
+        Waveform(time, {"res": [0.0, 0.1, np.nan, 0.2, 0.3]})
+    with pytest.raises(WaveformError, match="4 points"):
+        Waveform(time, {"res": [0.0, 0.1, 0.2, 0.3]})
+    with pytest.raises(WaveformError, match="time"):
+        Waveform([0.0, np.nan, 1e-9], {"res": [0.0, 0.1, 0.2]})
+    wave = Waveform(time, {"res": np.zeros(5)})
+    with pytest.raises(WaveformError, match="NaN"):
+        wave.at("res", [0.5e-9, np.nan])
+
+
+def test_crossings_of_bad_input_fail():
+    time = np.linspace(0, 1e-9, 5)
+    with pytest.raises(WaveformError):
+        crossings(time, [0.0, 1.0, np.nan, 1.0, 0.0], 0.5)
+    with pytest.raises(WaveformError):
+        crossings(time, [0.0, 1.0, 0.0], 0.5)
+    with pytest.raises(WaveformError):
+        crossings(time, [0.0, 1.0, 0.0, 1.0, 0.0], np.nan)
