@@ -49,21 +49,27 @@ def main():
     # Fit the aperture delay, then the line
     delay, errors = bestfit_with_delay(taken, level_at, codes)
     levels = level_at(np.array(taken) + delay)
-    for instant, level, code, error in zip(taken, levels, codes, errors):
-        print(f"sample at {instant * 1e9:8.3f} ns: input {level:+.5f} V, code {code:4.0f}, error {error:+.2f} LSB")
-    print(f"aperture_ps = {delay * 1e12:.1f}")
-    print(f"max_err_lsb = {abs(worst(errors)):.4f}")
 
     # Fit a sine to the codes alone
     tone = SLOW_TONE if low_power else FAST_TONE
     (a, b, offset, fitted), residual = sine_fit(taken, codes, tone)
+    sndr = fit_sndr_db(a, b, residual)
+
+    # Print the samples, then every figure
+    for instant, level, code, error in zip(taken, levels, codes, errors):
+        print(f"sample at {instant * 1e9:8.3f} ns: input {level:+.5f} V, code {code:4.0f}, error {error:+.2f} LSB")
     print(f"sine fit: amplitude {np.hypot(a, b):.2f} LSB, offset {offset:.2f}, "
           f"frequency {fitted / 1e6:.4f} MHz")
     for instant, code, error in zip(taken, codes, residual):
         print(f"sample at {instant * 1e9:8.3f} ns: code {code:4.0f}, sine-fit error {error:+.2f} LSB")
+    print(f"aperture_ps = {delay * 1e12:.1f}")
+    print(f"max_err_lsb = {abs(worst(errors)):.4f}")
     print(f"fit_rms_lsb = {np.sqrt(fit_error_power(residual)):.4f}")
-    print(f"sndr_db = {fit_sndr_db(a, b, residual):.2f}")
+    print(f"sndr_db = {sndr:.2f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"convert_post: {error}")

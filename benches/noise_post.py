@@ -20,15 +20,30 @@ def figure(log, name):
     """A figure that the deck printed, which must be there exactly once."""
     found = re.findall(rf"^{name} = (\S+)$", log, flags=re.MULTILINE)
     if len(found) != 1:
-        sys.exit(f"the deck printed {name} {len(found)} times")
-    return float(found[0])
+        raise ValueError(f"the deck printed {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise ValueError(f"the deck printed {name} = {found[0]}, which is not a number") from None
+    if not (math.isfinite(value) and value >= 0):
+        raise ValueError(f"the deck printed {name} = {found[0]}, not a finite noise figure")
+    return value
+
+
+def temperature():
+    """Die temperature in kelvin, from the corner's setting."""
+    if "SIGNOFF_TEMP" not in os.environ:
+        raise ValueError("SIGNOFF_TEMP is not set")
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    if not (math.isfinite(kelvin) and kelvin > 0):
+        raise ValueError(f"SIGNOFF_TEMP = {os.environ['SIGNOFF_TEMP']} is not a temperature")
+    return kelvin
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     log = (folder / "run.log").read_text()
-    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
-    kt = BOLTZMANN * kelvin
+    kt = BOLTZMANN * temperature()
     total = SAMPLING + FEEDBACK + TOP_PARASITIC
     referral = total / SAMPLING
     auto_zero = (figure(log, "az_noise_uv") * 1e-6 * referral) ** 2
@@ -47,4 +62,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        sys.exit(f"noise_post: {error}")
