@@ -30,7 +30,7 @@ trim: all
 	done; exit $$status
 
 test: all
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -v tests
 
 # Run every configuration whole; SIGNOFF OPEN (all misses pending) exits 0
 signoff: all

@@ -182,9 +182,19 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - Not covered yet: pending with the bit cells (``sar_loop``).
    * - V8
      - minor
-     - The settle and lpsettle measurements, the post scripts and the code-reading helper have no tests.
-     - A test for each slip.
-     - Partly: ``tests/test_sinefit.py`` (known tone, N - p, NaN and short records) and the NaN check of ``tests/test_spectrum.py``. The rest is not covered yet (``measurement_tests`` in ``signoff/pending``).
+     - The settle and lpsettle measurements, the post scripts and the code-reading helper have no
+       tests. A sampling instant taken at the rising smpe edge, a reversed raw2 bit order, a zeroed
+       Nyquist bin and dropped count checks pass every test, and ``fit_sndr_db`` returns NaN for a
+       NaN residual.
+     - The measurement lines of settle and lpsettle are placed in ``benches/settle_measure.inc`` and
+       ``benches/lpsettle_measure.inc``, which the decks include. The measurement functions and the
+       post scripts refuse a NaN, empty or garbled input with a message, and a post script that
+       fails prints no figure. The spectrum SNDR counts the Nyquist bin of an even record once; it
+       counted it twice, which read 3 dB low for an error at Nyquist.
+     - ``tests/test_settle_measure.py`` (PWL waveforms through both includes),
+       ``tests/test_post_scripts.py`` and ``tests/test_conversions.py`` (known answers, worst values
+       in both orders, refused records). Each of the four slips is a patch in ``tests/cases/slips/``
+       that a test applies to a copy, and the test must catch it there.
    * - V9
      - minor
      - README and datasheet give no run times, result locations, latency or plots.

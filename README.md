@@ -97,7 +97,7 @@ Start a long run in the background. signoff prints each bench as it finishes.
 | `cells/` | One SPICE subcircuit per block, and `ringadc.spice`, the top level that only wires them |
 | `layout/` | The core's layout script, its device-library helper and its plot script |
 | `rtl/` | The sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks, their post scripts and the trim search |
+| `benches/` | ngspice decks, the measurement includes of settle and lpsettle, the post scripts and the trim search |
 | `ringadc/` | Residue extraction, weight fit, sine fit, linearity and SNDR code |
 | `cal/dz_trim.sp` | Dead-zone trim code of each corner, written by `make trim` |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
@@ -105,3 +105,4 @@ Start a long run in the background. signoff prints each bench as it finishes.
 | `flow/` | The sequencer's stock OpenROAD flow: configuration, constraints and timing script |
 | `doc/` | Datasheet, block notes, layout, crossed corners, design review (`design_review.rst`) and design-failure notes (`failures/`) |
 | `tools/` | Generator of the sizing tables |
+| `tests/` | pytest tests, their synthetic cases (`cases/`), the planted slips that the tests must catch (`cases/slips/`) and the planted faults of `signoff` (`faults/`) |
