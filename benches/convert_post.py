@@ -29,8 +29,18 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     instants = crossings(wave.time, wave[SMPE], vdd / 2, falling=True)
     results = read_conversions(wave)
-    if len(instants) < len(results):
-        raise WaveformError(f"{len(results)} results but only {len(instants)} sampling instants")
+    paired = []
+    for result in results:
+        before = instants[instants < result["time"]]
+        if before.size == 0:
+            raise WaveformError(f"the result at {result['time'] * 1e9:.2f} ns has no sampling instant before it")
+        paired.append(float(before[-1]))
+
+    # Check the latency, which the sequencer fixes, so a stray or missing edge cannot shift a pair
+    latency = np.array([result["time"] for result in results]) - np.array(paired)
+    if np.ptp(latency) > 1e-9 or len(set(paired)) != len(paired):
+        raise WaveformError(f"sampling-to-result latency spreads from {latency.min() * 1e9:.2f} "
+                            f"to {latency.max() * 1e9:.2f} ns")
     print(f"read {len(results)} conversions at {'5' if low_power else '20'} MS/s")
 
     def level_at(times):
@@ -41,7 +51,7 @@ def main():
         if not result["valid"]:
             print(f"conversion {index} flagged invalid, skipped")
             continue
-        taken.append(instants[index])
+        taken.append(paired[index])
         codes.append(float(result["code"]))
     if len(taken) != wanted:
         raise WaveformError(f"{len(taken)} valid samples, {wanted} planned")

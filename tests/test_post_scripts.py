@@ -119,12 +119,17 @@ def test_convert_worst_error_in_either_order(case):
     check_figures(ROOT, "convert_post.py", case, CONVERT_PLANTED[case], lp=0)
 
 
+def test_convert_stray_edge_before_the_first_sample_is_ignored():
+    check_figures(ROOT, "convert_post.py", "convert_stray_early", CONVERT_FAST, lp=0, vdd=1.2)
+
+
 def test_convert_extra_conversion_fails():
     check_convert_extra(ROOT)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("convert_few_edges", "18 results but only 12 sampling instants"),
+    ("convert_few_edges", "sampling-to-result latency spreads"),
+    ("convert_stray_late", "sampling-to-result latency spreads"),
     ("convert_garbled", "has 4 columns, expected 27"),
 ])
 def test_convert_damaged_record_fails(case, message):

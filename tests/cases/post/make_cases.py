@@ -68,7 +68,8 @@ def publish(record, results, vectors):
 
 # Whole sine record as convert.sp writes it
 
-def convert_case(folder, rate, tone, count, flagged=2, delay=150e-12, planted=(), smpe_edges=None):
+def convert_case(folder, rate, tone, count, flagged=2, delay=150e-12, planted=(), smpe_edges=None,
+                 stray=None):
     """Sampling at the falling smpe edges, the input on a local line through each code's level.
 
     The phase puts the valid samples in pairs of equal code. Each planted error goes with opposite
@@ -110,6 +111,12 @@ def convert_case(folder, rate, tone, count, flagged=2, delay=150e-12, planted=()
     changes = []
     for instant in edges:
         changes += [(instant - 25e-9, VDD), (instant, 0.0)]
+
+    # Add one stray pulse, in periods after the first sample
+    if stray is not None:
+        start = first + stray * period
+        changes += [(start, VDD), (start + 2e-9, 0.0)]
+        changes.sort()
     record.step("v(xadc.xdac1.smpet)", 0.0, changes)
 
     # Publish each result 0.6 periods after its sample
@@ -196,6 +203,8 @@ def main():
     convert_case("convert_slow", 5e6, slow, 8, flagged=1, delay=-250e-12)
     convert_case("convert_extra", 20e6, fast, 17)
     convert_case("convert_few_edges", 20e6, fast, 16, smpe_edges=12)
+    convert_case("convert_stray_early", 20e6, fast, 16, stray=-0.9)
+    convert_case("convert_stray_late", 20e6, fast, 16, stray=3.2)
     convert_case("convert_garbled", 20e6, fast, 16)
     garble("convert_garbled", "convert.txt", 40, "4.1e-08 0 0 0.6")
 
