@@ -5,13 +5,15 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.logged import RunError, run  # noqa: E402
+
 FLOW = ROOT / "flow"
 PLATFORM = "ihp-sg13g2"
 DESIGN = "ringadc_seq"
@@ -20,31 +22,8 @@ STAGE = re.compile(r"^\d_\d?_?\w+\s+\d+\s+\d+\s+\w+")
 NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
-class FlowError(Exception):
+class FlowError(RunError):
     pass
-
-
-def run(command, log, cwd, env, minutes, echo=None):
-    """Run a command into its log, echoing the lines that echo matches as progress."""
-    print("running", " ".join(str(part) for part in command[:3]), "...", flush=True)
-    lines = []
-    with open(log, "w") as stream:
-        process = subprocess.Popen([str(part) for part in command], cwd=cwd, env=env, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
-        timer = threading.Timer(minutes * 60, lambda: os.killpg(process.pid, 9))
-        timer.start()
-        for line in process.stdout:
-            stream.write(line)
-            lines.append(line)
-            if echo and echo.match(line):
-                print("  " + line.rstrip(), flush=True)
-        status = process.wait()
-        timer.cancel()
-    if status != 0:
-        tail = "".join(lines[-15:])
-        raise FlowError(f"{Path(str(command[0])).name} exited with {status}, see {log}\n{tail}")
-    return "".join(lines)
 
 
 def tool(name):
@@ -114,7 +93,8 @@ def main():
         # Run the stock flow
         print(f"flow: ORFS {PLATFORM} in {work}", flush=True)
         run(["make", "-f", flow_home / "Makefile", f"DESIGN_CONFIG={FLOW / 'config.mk'}",
-             f"WORK_HOME={work}", "finish"], work / "make.log", work, environment, 12, STAGE)
+             f"WORK_HOME={work}", "finish"], work / "make.log", work, timeout=12 * 60, env=environment,
+            echo=STAGE)
         print(f"flow: routed after {time.monotonic() - start:.0f} s", flush=True)
 
         # Time the routed design at each corner alone
@@ -124,8 +104,8 @@ def main():
         for corner in CORNERS:
             environment["SEQ_CORNER"] = corner
             output = run([tool("openroad"), "-exit", "-no_init", "-threads", "2", FLOW / "timing.tcl"],
-                         work / f"timing_{corner}.log", work, environment, 3,
-                         re.compile(r"^seq_timing "))
+                         work / f"timing_{corner}.log", work, timeout=3 * 60, env=environment,
+                         echo=re.compile(r"^seq_timing "))
             if re.search(r"^\[(ERROR|WARNING) (STA|ORD|ODB)-", output, re.MULTILINE):
                 line = re.search(r"^\[(ERROR|WARNING) (STA|ORD|ODB)-.*$", output, re.MULTILINE).group(0)
                 raise FlowError(f"timing at {corner}: {line}")
@@ -133,7 +113,7 @@ def main():
             hold.append(float(one(rf"^seq_timing {corner} hold ({NUMBER})$", output, f"{corner} hold")))
 
         violations = route_violations(reports, logs)
-    except (FlowError, OSError, ValueError) as error:
+    except (RunError, OSError, ValueError) as error:
         print(f"flow: cannot judge the sequencer layout, {error}", file=sys.stderr, flush=True)
         return 1
 

@@ -3,13 +3,15 @@
 
 import os
 import re
-import subprocess
 import sys
-import threading
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.logged import RunError, run  # noqa: E402
+
 SEQUENCER = ROOT / "rtl" / "ringadc_seq.sv"
 BENCH = ROOT / "tests" / "cases" / "seq" / "tb_ringadc_seq.sv"
 RESET_BENCH = ROOT / "tests" / "cases" / "seq" / "tb_ringadc_seq_reset.sv"
@@ -21,32 +23,8 @@ RESET_SUMMARY = re.compile(r"^reset test: (\d+) samples of (\d+) bits, (\d+) unk
 OUTPUT_PORT = re.compile(r"^\s*output\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", re.MULTILINE)
 
 
-class BenchError(Exception):
+class BenchError(RunError):
     pass
-
-
-def run(command, log, cwd, timeout=300, env=None, echo=None):
-    """Run a command into its log, echoing the lines that echo matches as progress."""
-    print("running", " ".join(str(part) for part in command), flush=True)
-    lines = []
-    with open(log, "w") as stream:
-        process = subprocess.Popen([str(part) for part in command], cwd=cwd, env=env, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-        timer = threading.Timer(timeout, process.kill)
-        timer.start()
-        for line in process.stdout:
-            stream.write(line)
-            lines.append(line)
-            if echo and echo.match(line):
-                print("  " + line.rstrip(), flush=True)
-        status = process.wait()
-        timer.cancel()
-    if not timer.is_alive() and status < 0:
-        raise BenchError(f"{Path(command[0]).name} ran past {timeout} s, see {log}")
-    output = "".join(lines)
-    if status != 0:
-        raise BenchError(f"{command[0]} exited with {status}, see {log}\n{''.join(lines[-20:])}")
-    return output
 
 
 def output_ports(source):
@@ -117,7 +95,7 @@ def main():
 
         print("seq: reset test under Icarus", flush=True)
         unknown = reset_test(work)
-    except BenchError as error:
+    except RunError as error:
         print(f"seq: cannot judge the sequencer, {error}", file=sys.stderr, flush=True)
         return 1
 
