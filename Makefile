@@ -4,7 +4,7 @@ ROOT := $(CURDIR)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables clock trim test signoff check clean
+.PHONY: all tables clock trim model test signoff check clean
 
 all: cosim gds
 
@@ -28,6 +28,14 @@ trim: all
 	    echo "signoff sim trim --corner $$corner"; \
 	    signoff sim signoff/ringadc.toml trim --corner $$corner --samples 0 --out build/trim/$$corner || status=1; \
 	done; exit $$status
+
+# Run the model on the parameters of a model bench run, at tt unless CORNER is given
+# RUN is the --out folder of "signoff sim signoff/ringadc.toml model --corner tt", such as build/model_tt.
+CORNER ?= tt
+
+model:
+	@test -n "$(RUN)" || { echo "usage: make model RUN=FOLDER [CORNER=tt], FOLDER from a model run"; exit 1; }
+	$(PYTHON) -m ringadc.model $(RUN)/spec/model/$(CORNER)/parameters.json
 
 test: all
 	$(PYTHON) -m pytest -q tests
