@@ -7,8 +7,8 @@ Converter model: sampling slope and residue transfer
 .include $ROOT/cal/dz_trim.sp
 
 * Loosen the tolerances as in the converter harness
-* A residue here moves by about 0.5 mV against reltol 1e-4 and a 20 ps step, 0.02 LSB at the
-* output, and the run is six times faster.
+* Against reltol 1e-4 and a 20 ps step at ss_hot, the residues move by 0.6 mV at most (0.03 LSB
+* at the output) and the top-plate difference by 0.06 mV, and the run is four times faster.
 .options reltol=1e-3
 
 .param tclk = 2.5n

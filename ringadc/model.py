@@ -429,16 +429,19 @@ def report(array, parameters, seeds=SEEDS):
     levels, slopes = sine()
     results = []
     for seed in seeds:
-        code, weight = codes(array, parameters, TERMS, seed, levels, slopes)
-        sndr, sfdr, spur = spectrum(code)
-        results.append((seed, weight, sndr, sfdr, spur))
+        converter = Converter(array, parameters, TERMS, seed)
+        weight = converter.fit_weight()
+        d1, d2 = converter.convert(levels, slopes)
+        sndr, sfdr, spur = spectrum(calibrated(d1, d2, weight))
+        clipped = int(np.sum((d2 == 0) | (d2 == 2 ** STAGE2_BITS - 1)))
+        results.append((seed, weight, sndr, sfdr, spur, clipped))
         print(f"seed {seed:2d}: weight {weight:.3f}, SNDR {sndr:.2f} dB, SFDR {sfdr:.1f} dB "
-              f"(largest spur in bin {spur})", flush=True)
+              f"(largest spur in bin {spur}), {clipped} stage-2 codes at 0 or 63", flush=True)
     sndr = np.array([row[2] for row in results])
     print(f"tone {CYCLES * SAMPLE_RATE / RECORD / 1e6:.4f} MHz at -1 dBFS, {RECORD} samples at 20 MS/s, "
           f"{len(results)} seeds")
     print(f"SNDR mean {sndr.mean():.2f} dB, worst {sndr.min():.2f} dB, SFDR mean "
-          f"{np.mean([row[3] for row in results]):.1f} dB")
+          f"{np.mean([row[3] for row in results]):.1f} dB, {sum(row[5] for row in results)} stage-2 codes at 0 or 63")
     rows, total, rss_sndr = term_table(array, parameters, seeds)
     formulas = Converter(array, parameters, TERMS, 0).formulas()
     print(f"{'term':40s} {'LSB rms':>8s} {'formula':>8s}")

@@ -83,6 +83,8 @@ every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts
 | `signoff sim signoff/ringadc.toml convert --corner tt --at lp=0 --samples 0` | One whole conversion of 16 sine samples near Nyquist at 20 MS/s, on the extracted core | 8 to 11 min on one core | `build/signoff/ringadc.sim.convert/spec/convert/tt_lp_0.0/` (deck, log, figures), `spec/table.md` |
 | `signoff sim signoff/ringadc.toml settle --corner ss_hot --samples 0` | Residue settling of the interstage loop at one corner | 3 min | `build/signoff/ringadc.sim.settle/` |
 | `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 34 min on 8 cores (197 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
+| `signoff sim signoff/ringadc.toml model --corner tt --samples 0 --out build/model_tt` | Chain and noise runs at one corner, then the converter model over 20 mismatch seeds (`doc/model.md`) | 40 s on one core | `build/model_tt/spec/model/tt/` (runs, `parameters.json`) |
+| `make model RUN=build/model_tt` | The model on the parameters of that run: spectrum summary and a table of its terms | 5 s | terminal |
 | `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp`; exits 1 while no code meets the acceptance rule | about 50 min with `TRIM_JOBS=5` (eight block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
 | `signoff run corners/crossed.toml` | Each block's shortest bench at the crossed corners, outside CI | 15 min on 8 cores | `doc/corners.md` holds the last figures |
 | `make tables` | Regenerates the gm/ID, switch-resistance and inverter-delay tables | 5 min | `doc/tables/` |
@@ -98,7 +100,7 @@ Start a long run in the background. signoff prints each bench as it finishes.
 | `layout/` | The core's layout script, its device-library helper and its plot script |
 | `rtl/` | The sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, their post scripts and the trim search |
-| `ringadc/` | Residue extraction, weight fit, sine fit, linearity and SNDR code |
+| `ringadc/` | Residue extraction, weight fit, sine fit, linearity and SNDR code, and the converter model |
 | `cal/dz_trim.sp` | Dead-zone trim code of each corner, written by `make trim` |
 | `signoff/` | The two sign-off configurations, the locked limits and the pending list |
 | `corners/` | The crossed-corner configuration, kept out of CI |
