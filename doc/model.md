@@ -83,7 +83,7 @@ build/model_CORNER`, commit df1eed4 (extracted core, the other cells schematic).
 offset is the slope delay times the record's peak slope of 41.8 mV/ns. The room is half a stage-1
 step at the top plates (23.4 mV times the top-plate attenuation of 0.927). The count of stage-2
 codes at 0 or 63 over the 20 seeds of 4096 samples is from `make model RUN=build/model_CORNER
-CORNER=CORNER` on the same runs.
+CORNER=CORNER` (commit 203a556) on the same runs.
 
 | Corner | sndr_db | Worst seed | Slope delay | Top-plate offset (room 21.7 mV) | Stage-2 codes at 0 or 63 | Gain error | Ring-amplifier noise |
 |---|---|---|---|---|---|---|---|
