@@ -40,6 +40,12 @@ def simulate(name, template, title):
     (folder / "run.log").write_text(log)
     if result.returncode:
         sys.exit(f"{name}: ngspice exited {result.returncode}, see {folder / 'run.log'}")
+
+    # Refuse an error line and the transient fallback of a failed operating point
+    # A failed meas keeps its last value, so an error can leave a plausible figure behind.
+    trouble = re.findall(r"^.*(?:error|transient op).*$", log, flags=re.M | re.I)
+    if trouble:
+        sys.exit(f"{name}: ngspice reported '{trouble[0].strip()}', see {folder / 'run.log'}")
     return log, folder
 
 
