@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Converter model at one corner
 
+import dataclasses
 import json
 import math
 import os
@@ -112,7 +113,7 @@ def main():
         static_errors=tuple(float(value) for value in static[order]),
         ripple=float(ripples.max()), slope_delay=(top_ramp - top_static) / slope)
     record = {"corner": corner, "netlist": os.path.relpath(netlist, folder),
-              "parameters": dataclass_dict(parameters)}
+              "parameters": dataclasses.asdict(parameters)}
     (folder / "parameters.json").write_text(json.dumps(record, indent=1) + "\n")
     print(f"parameters written to {folder / 'parameters.json'}", flush=True)
 
@@ -127,10 +128,6 @@ def main():
     print(f"worst_seed_sndr_db = {min(results):.2f}")
     print(f"sndr_db = {np.mean(results):.2f}")
     return 0
-
-
-def dataclass_dict(parameters):
-    return {name: getattr(parameters, name) for name in parameters.__dataclass_fields__}
 
 
 if __name__ == "__main__":
