@@ -130,11 +130,18 @@ XCMP inn inp low cmpp cmpn vddb 0 strongarm
 CWTP inp 0 20f ; wire estimate
 CWTN inn 0 20f ; wire estimate
 
-* Reset the top plates
-XSTNP inp smpe vcm 0 sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XSTPP inp smpe_bar vcm vddb sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XSTNN inn smpe vcm 0 sg13_lv_nmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XSTPN inn smpe_bar vcm vddb sg13_lv_pmos w=5u l=0.3u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* Reset the top plates as cdac1 does
+* The bridge carries the differential array current and the pairs hold the common mode; the
+* dummies turn on one gate after the bridge turns off.
+XTPN inp smpe vcm 0 sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTPP inp smpe_bar vcm vddb sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTNN inn smpe vcm 0 sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XTNP inn smpe_bar vcm vddb sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBR inp smpe inn 0 sg13_lv_nmos w=10u l=0.3u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XDBP inp smped inp 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDBN inn smped inn 0 sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XDIP smped smpe vddb vddb sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDIN smped smpe 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Load the output with the stage-2 array
 XDAC2 outp outn top2p top2n high low low low low low smp2 vrefp vrefn vcm vddb 0 cdac2
