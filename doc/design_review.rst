@@ -221,11 +221,12 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - Holding model codes to the transistors' codes fails at random.
      - Compare unquantised residues in mV inside convert.
-     - Not covered yet: the model is pending.
+     - Not covered yet: the model (``ringadc/model.py``, ``model`` bench, row ``sndr_model``) is
+       built, and the comparisons inside convert and in the ``agree`` bench are pending.
    * - V14
      - serious
      - The CI budget with the bit cells, the model and the faults exceeds 200 CPU-minutes.
-     - Shorter records (dc16 on trap with a 500 ps step, checked against 50 ps gear), an event clock in dc16, longer step limits in bias and lpsettle where no figure moves (``doc/failures/runtime.md``), budget measured.
+     - Shorter records (dc16 on trap with a 500 ps step, checked against 50 ps gear), an event clock in dc16, longer step limits in bias, corebias and lpsettle where no figure moves (``doc/failures/runtime.md``), a model bench of about 40 CPU-seconds a corner, budget measured.
      - ``.ci/run`` prints the CPU minutes of ``make check``.
    * - V15
      - minor
