@@ -166,6 +166,9 @@ Cwd0 d0 0 10f
 * The latches of five cells leave the operating point without a solution, so the run starts from
 * zero as the converter benches do, and the first conversion begins 2.5 ns later.
 .ic v(xp)={vcm} v(xn)={vcm}
+
+* Integrate at the converter benches' tolerance
+* Gear stays, because trap stopped on a too-small step in the shorted conversion at ss_cold.
 .options reltol=1e-3
 .tran 200p {tper+nconv*tconv+tptr} uic
 
