@@ -15,8 +15,8 @@ cdac1 or cdac2, and the converter benches still close the loop through the seque
 
 ### Normal operation
 
-While `smp` is high, every cell clears its latches, so each bit is low except the MSB. The MSB cell
-has its trial input `tinb` tied low, so its bit stands while the input is tracked and the DAC
+While `smp` is high, every cell clears its latches, so each bit is low except the MSB. You tie the
+trial input `tinb` of the MSB cell low, so its bit stands while the input is tracked and the DAC
 drivers wake into 10000 when `smp` falls.
 
 In the cycle of bit k, the pointer `ptr` of cell k rises about 1 ns after the rising clock edge at
@@ -41,7 +41,8 @@ If neither detector of the comparator fires, `rdy` stays low, the decision latch
 the bit keeps its trial. The armed cell sets the next trial when `clk` falls at the latest, so the
 chain never stalls, and the read-back still equals the applied word. The stage-1 overlap then has to
 absorb the error. If both detectors fire (deep metastability), `dzb` falls with `rdy` and the bit is
-cleared, which is read back as well.
+cleared, which is read back as well. You can see the first case in the loop bench's held conversion
+below.
 
 ### Fast pointer
 
@@ -193,6 +194,6 @@ sides.
 | cdac2 | Six cells inside, with `cal` tied low; its own `sarrdy` beside cmp2 |
 | strongarm | Ports for its detectors `sn` and `rn`, or `sarrdy` inside the cell; the added load is 2.5 µm on `sn` and 5.5 µm on `rn` |
 | ringadc.spice | Wiring of the pointers, `rdy`, `dzb` and the read-back words; cmp1's and cmp2's outputs no longer reach the sequencer |
-| Sequencer | One-hot pointer outputs `p1` and `p2` in place of `d1` and `d2`, the read-back inputs taken a full cycle after the last decision of each stage, and `cal`/`cal_code` passed to cdac1 |
+| Sequencer | One-hot pointer outputs `p1` and `p2` in place of `d1` and `d2`, the read-back inputs taken a full cycle after the last decision of each stage, and `cal` and `cal_code` passed to cdac1 |
 | converter.inc, dc16.sp, convert.sp | Bridges for the pointers and the read-back words, and the cells' wire loads |
 | Flow constraints | Output constraints for the pointers, and multicycle paths for the read-back words |
