@@ -12,6 +12,11 @@ Whole converter on a sine near Nyquist
 
 .include $ROOT/benches/converter.inc
 
+* Integrate with trap and a looser current tolerance, as dc16
+* At tt this flipped two of the sixteen 20 MS/s codes by one LSB, samples that lie within a few
+* picoseconds of a code edge; see the failure note on run time.
+.options method=trap abstol=1e-10
+
 * Clock through a bridge
 * The sampling instants of the sine follow the bridge's view of the ramps, so this bench keeps the
 * analog clock. The event clock of dc16 changed codes here and moved max_err_lsb by 0.9 LSB.

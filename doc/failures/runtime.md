@@ -95,6 +95,16 @@ exactly at the measured instants left the 50 ps run's figures where they were.
 | 50 ps | 5842 | 14463 | 75 s | 1.9280 | 1.9066 | 0.0309 | 11.255 |
 | 50 ps, breakpoints at the measured instants | 5847 | 14454 | 62 s | 1.9283 | 1.9174 | 0.0317 | 11.277 |
 
+On the drawn core of attempt 16 a 40 ps limit was checked against 30 ps, by hand runs of the deck
+that the clean-clone run of commit 21d5927 wrote (extracted core), and accepted.
+
+| Run (lpsettle) | CPU time | err_mv | ripple_mv | lead_shift_mv | cm_err_mv |
+|---|---|---|---|---|---|
+| tt, 30 ps | 129 s | 0.1307 | 0.1684 | 0.0245 | 3.619 |
+| tt, 40 ps | 104 s | 0.1306 | 0.1686 | 0.0258 | 3.648 |
+| ss_hot, 30 ps | 133 s | 1.5471 | 1.5116 | 0.0170 | 6.545 |
+| ss_hot, 40 ps | 105 s | 1.5475 | 1.5119 | 0.0190 | 6.543 |
+
 ### Residue settling
 
 Nothing was accepted for the settle bench, which stays at gear, reltol 1e-4 and a 50 ps step
@@ -158,3 +168,21 @@ is the 7c427bd deck with the analog clock put back, which is the deck of a4c841e
 | analog clock, hand run | 449 s | 2.8643 | 48.51 | 0.46477 | -360.0 |
 | d_source clock, `signoff sim` at 7c427bd | 334 s | 1.9831 | 50.81 | 0.46461 | -365 |
 | analog clock in convert.sp, `signoff sim` at bbc68c3 | 406 s | 2.8643 | 48.51 | 0.46477 | -360 |
+
+### Sine record
+
+The convert deck kept gear after dc16 moved to trap. Hand runs of the deck that the clean-clone run
+of commit 21d5927 wrote (extracted core, tt), with `.options method=trap abstol=1e-10` added,
+compare the two. The figures of the gear rows are those of that CI run.
+
+| Run (convert, tt) | Timepoints | CPU time | max_err_lsb | sndr_db | aperture_ps | power_mw |
+|---|---|---|---|---|---|---|
+| lp 0, gear | 24211 | 529 s | 0.4661 | 59.46 | -275 | 0.4988 |
+| lp 0, trap, accepted | 19326 | 429 s | 0.4922 | 60.65 | -270 | 0.5005 |
+| lp 1, gear (CI run) | | | 0.3090 | 60.66 | -325 | 0.1684 |
+| lp 1, trap, accepted | 27127 | 458 s | 0.3163 | 60.66 | -330 | 0.1689 |
+
+At 5 MS/s every code stayed. At 20 MS/s two of the sixteen codes moved by one LSB (846 to 847
+and 321 to 320), because those samples lie within a few picoseconds of a code edge, and the
+sampling instants moved by 3 to 4 ps. Every figure moved by less than 5% of its limit (convert_typical
+at most 3 LSB, convert_sndr at least 56 dB, power_fast at most 1 mW), so trap was accepted.
