@@ -151,7 +151,9 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - With a register in the comparator loop a bit needs 2.58 ns against 2.5 ns at the slow corner, and d_cosim has no setup, so dc16 passes regardless.
      - Decision and trial latches in a bit cell per DAC bit, the sequencer drives one-hot pointers and reads the words back.
-     - Not covered yet: the bit cells and the loop bench are pending (``sar_loop``), and ``flow_setup`` stands in ``signoff/pending``.
+     - Partly: the bit cell and its loop bench are built (``sarloop``), but the cells are not yet inside
+       cdac1 and cdac2 and the sequencer still closes the loop, so ``flow_setup`` stands in
+       ``signoff/pending``.
    * - V2
      - serious
      - Sequencer register paths miss at the slow Liberty corner on their own (count to cal_word).
@@ -206,12 +208,16 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - MSB trial set when smp opens leaves 0.49 ns before cmp1 fires, 15 mV short.
      - MSB trial preset while tracking, first step tau at most 110 ps.
-     - Not covered yet: pending with the bit cells.
+     - ``sarloop`` (row ``sar_margin``, schematic): the bit cell presets the MSB trial, but cdac1's
+       first step is still moving when cmp1 fires (0.005 ns of margin at ss_cold, 0.517 at ff_hot),
+       so the row stands in ``signoff/pending`` until cdac1's drivers are faster.
    * - V11
      - serious
      - A decision that never raises rdy stalls the trial chain.
      - An undecided bit keeps its trial, d reads the applied bits.
-     - Not covered yet: pending with the bit cells.
+     - ``sarloop`` (rows ``sar_readback`` and ``sar_codes``): one conversion with the top plates
+       shorted and one with cmp1 held in reset, so it never decides; read-back and codes checked at
+       every corner. The cells are not yet inside cdac1 and cdac2.
    * - V12
      - serious
      - A die-level trim on raw2 spread cannot see a limit cycle.
@@ -232,7 +238,9 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - minor
      - At the fast corner a pointer faster than rdy falling would take the old decision.
      - The decision latch listens only while its pointer and the comparator clock are high.
-     - Not covered yet: pending with the bit cells.
+     - ``sarloop`` at ff_hot and fs_cold (row ``sar_codes``), with the pointer 0.35 and 0.19 ns after
+       the rising edge; ``rdy`` falls 0.68 ns after it at ff_hot, and the clock gating keeps the
+       old decision out.
    * - V16
      - minor
      - The best-fit line has a free intercept, so five residues all 30 mV off read 0 mV.
