@@ -53,7 +53,9 @@ Xtrst rstb rstt vdd vss cdac1_inv
 * Bit drivers, p side follows the code
 * Driver widths scale with the capacitor. Each stacked pair is twice the width of a single device,
 * so the MSB gives tau of about 0.3 kohm x 0.25 pF (series top-plate load) = 75 ps at ss_cold,
-* tables ron_nmos_ss_cold (VGS 0.9) and ron_pmos_ss_cold (VGS 0.9).
+* tables ron_nmos_ss_cold (VGS 0.9) and ron_pmos_ss_cold (VGS 0.9). Note that the loop bench
+* shows the stacked PMOS pull-ups far slower than this estimate: the MSB plate is still 0.23 V
+* short of vrefp when cmp1 fires at ss_cold.
 Xp4 bp4 in_p gp d4t d4b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=16u wn=8u ws=4u
 Xp3 bp3 in_p gp d3t d3b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=8u wn=4u ws=2u
 Xp2 bp2 in_p gp d2t d2b smpt smpb vrefp vrefn vdd vss cdac1_drv wp=4u wn=2u ws=1u
