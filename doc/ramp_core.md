@@ -133,46 +133,45 @@ edge of saturation.
 The block testbench `benches/ramp_step.sp` is run with
 `signoff sim signoff/ringadc.toml ramp_step --corner CORNER --at trim_code=CODE`. It loads each half
 with a 32-unit stage-1 array driven through 100 Ohm, Cf, the idle stage-1 comparator (a
-`strongarm` instance on the top plates), 20 fF of wire, a top-plate reset switch of the same size
-as cdac1's, and a `cdac2` instance on the outputs holding the code 100000. It walks the stage-1
-bottom plates through the SAR search of residues +0.75, -0.75, +0.375, 0 and -0.375 V in five
-consecutive conversions and holds one more amplification for 100 ns. It prints `err_mv`,
-`ripple_mv`, `hold_pp_mv`, `lin_mv` and `offset_mv` exactly as the settle bench does, and reads its
-trim code from `cal/dz_trim.sp`. One run takes about 1.5 minutes alone.
+`strongarm` instance on the top plates), 20 fF of wire, cdac1's own top-plate switches (the bridge,
+the pairs to VCM and the delayed dummies), and a `cdac2` instance on the outputs holding the code
+100000. It walks the stage-1 bottom plates through the SAR search of residues +0.75, -0.75, +0.375,
+0 and -0.375 V in five consecutive conversions and holds one more amplification for 100 ns. It
+prints `err_mv`, `ripple_mv`, `hold_pp_mv`, `lin_mv` and `offset_mv` exactly as the settle bench
+does, and reads its trim code from `cal/dz_trim.sp`. One run takes about 3 minutes alone.
 
-The trim search (`make trim`, commit 441cff0, extracted core) swept every code at every corner with
+The trim search (`make trim`, commit 37955f6, extracted core) swept every code at every corner with
 this testbench. The table gives the code that it recorded and that code's figures. No code met the
 acceptance rule at any corner.
 
 | Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.352 | 0.352 | 2.19e-05 | 0.338 | 3.61 |
-| ss_hot | 7 | 2.47 | 2.46 | 0.0658 | 11.3 | 3.8 |
-| ss_cold | 1 | 0.746 | 0.744 | 4.73e-05 | 9.52 | 3.51 |
-| ff_hot | 1 | 0.776 | 0.815 | 0.014 | 0.363 | 4.15 |
-| fs_cold | 0 | 0.165 | 0.381 | 4.26e-05 | 0.124 | 4.1 |
+| tt | 0 | 0.355 | 0.355 | 0.000182 | 0.206 | 3.4 |
+| ss_hot | 7 | 2.48 | 2.47 | 0.0638 | 0.85 | 2.94 |
+| ss_cold | 1 | 0.746 | 0.743 | 2.49e-05 | 0.514 | 2.66 |
+| ff_hot | 1 | 0.873 | 0.893 | 0.00844 | 0.359 | 3.87 |
+| fs_cold | 0 | 0.264 | 0.458 | 0.000393 | 0.134 | 3.97 |
 
-At ss_hot and ss_cold `lin_mv` is about 10 mV at every code, and the zero residue sits below zero.
-It comes from the top-plate reset of the testbench, not from the core: when tracking starts the
-bottom plates jump from the last SAR level to the new input and kick the top plates by up to
-0.34 V, and the testbench's top-plate gates leave a few millivolts of it after 15 ns at the slow
-corners. The settle bench holds one stage-1 code, so its bottom plates barely move and it cannot
-show this.
+Until that commit the testbench reset its top plates with 5 um pairs to VCM, an earlier cdac1,
+and read `lin_mv` near 10 mV at every code at ss_hot and ss_cold with the zero residue at -15 mV.
+With cdac1's own switches it agrees with the settle bench on the same code (ss_hot, code 7:
+`lin_mv` 0.85 against 0.95, zero residue -3.3 against -3.6 mV), and the search chose the same
+codes as before at every corner.
 
 Mismatch, six samples each, in the same testbench:
 
 | Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.128 to 0.843 | 0.13 to 0.842 | 3.75e-05 to 0.000427 | 0.23 to 0.36 | 0.171 to 14.6 |
-| tt | 1 | 0.563 to 0.883 | 0.56 to 0.882 | 2.74e-05 to 0.000413 | 0.178 to 0.464 | 0.0754 to 14.5 |
-| ff_hot | 0 | 0.511 to 1.1 | 0.745 to 1.36 | 0.000226 to 0.0494 | 0.363 to 0.479 | 2.73 to 22.5 |
-| ff_hot | 1 | 0.256 to 0.863 | 0.324 to 1.11 | 0.00114 to 0.0498 | 0.316 to 0.462 | 2.55 to 22.6 |
-| fs_cold | 0 | 0.105 to 0.622 | 0.147 to 0.639 | 1.76e-05 to 0.000496 | 0.098 to 0.178 | 0.154 to 14.5 |
-| fs_cold | 2 | 0.389 to 1.92 | 0.464 to 1.92 | 5.12e-05 to 0.000451 | 0.0855 to 0.201 | 0.0618 to 14.2 |
+| tt | 0 | 0.145 to 0.689 | 0.152 to 0.689 | 0.000299 to 0.00115 | 0.109 to 0.278 | 1.04 to 14.9 |
+| tt | 1 | 0.563 to 0.706 | 0.563 to 0.705 | 0.000316 to 0.00114 | 0.0576 to 0.319 | 0.796 to 14.8 |
+| ff_hot | 0 | 0.59 to 1.05 | 0.797 to 1.43 | 0.00354 to 0.0333 | 0.397 to 0.517 | 4.18 to 21.5 |
+| ff_hot | 1 | 0.297 to 1.03 | 0.336 to 1.24 | 0.00289 to 0.0335 | 0.288 to 0.497 | 4 to 21.6 |
+| fs_cold | 0 | 0.114 to 0.513 | 0.146 to 0.546 | 0.000707 to 0.00337 | 0.109 to 0.182 | 1.09 to 15 |
+| fs_cold | 1 | 0.218 to 1.39 | 0.218 to 1.38 | 0.000728 to 0.00339 | 0.0286 to 0.197 | 0.805 to 14.9 |
 
 Code 0 keeps every sample within 1 mV at tt and fs_cold, but it is never accepted because it has
 no narrower neighbour. At ff_hot every sample of both codes ripples by more than 0.3 mV and the
-worst by 1.1 to 1.4 mV.
+worst by 1.2 to 1.4 mV.
 
 ### Full chain
 
