@@ -76,9 +76,9 @@ Xadc vinp vinn vrefp vrefn vcm smp smpe high low low low low low
 
 .control
 * Start from zero: the idle comparators' latches leave the operating point without a unique
-* solution at the cold corners, and enable comes at 20 ns. A 40 ps step limit reads the same
-* figures as 20 ps to within 0.02 mV; 50 ps moved them by 0.07 mV.
-tran 40p 250n uic
+* solution at the cold corners, and enable comes at 20 ns. A 30 ps step limit reads the same
+* figures as 20 ps to within 0.02 mV; 40 ps moved ripple_mv at ff_hot by 0.05 mV.
+tran 30p 250n uic
 .endc
 
 * Figures

@@ -24,15 +24,19 @@ extracted netlist.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-21 (commit e27155a, `signoff run
+Figures from the clean-clone run of `.ci/run` on 2026-12-21 (commit a29a100, `signoff run
 signoff/ringadc.toml`, `build/signoff/ringadc/spec/table.md`). Every analog row simulates the
 blocks' schematics with estimated wire loads and the ring-amplifier core's extracted netlist, with
-the trim codes of `cal/dz_trim.sp`. The sequencer rows are logic and its flow. The run ended in
-`SIGNOFF OPEN`: every miss stands in `signoff/pending` with its reason, so nothing is signed off yet.
-The core's own configuration (`signoff/ramp_core.toml`) ended in `SIGNOFF PASS`: DRC and LVS clean,
-core_bias_startup 0.184 % at ff_hot (extracted), and the planted fault dummy_short caught. The
-planted fault trim_polarity is built and not caught (see `signoff/pending`). Where names the worst
-corner.
+the trim codes of `cal/dz_trim.sp`. sndr_model comes from the model with parameters from its own
+short runs on the same netlists, and the `sar_` rows from the loop bench, whose bit cells are not
+yet inside cdac1. The sequencer rows are logic and its flow. The run ended in `SIGNOFF OPEN`: every
+miss stands in `signoff/pending` with its reason, so nothing is signed off yet. The core's own
+configuration (`signoff/ramp_core.toml`) ended in `SIGNOFF PASS`: DRC and LVS clean,
+core_bias_startup 0.181 % at ff_hot (extracted), and the planted fault dummy_short caught. The
+planted faults overlap_sign and msb_capacitor were caught; trim_polarity is built and not caught
+(see `signoff/pending`). The four `_lp` rows of the 5 MS/s enable (lpsettle) come from the
+clean-clone run of commit 21d5927 instead, because the step limit of that deck went back to the
+30 ps of that run after this one. Where names the worst corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -45,12 +49,12 @@ corner.
 | `cmfb_startup` | at most 20 mV | 19.058 mV | ss_hot | schematic, core extracted | met |
 | `dc_linearity` | at most 3 LSB | 0.6667 LSB | tt | schematic, core extracted | met |
 | `dc_linearity_mismatch` | at most 3 LSB | 0.9656 LSB | tt sample 3 | schematic, core extracted | met |
-| `convert_typical` | at most 3 LSB | 0.4661 LSB | tt lp=0 | schematic, core extracted | met |
-| `power_fast` | at most 1 mW | 0.49875 mW | tt lp=0 | schematic, core extracted | met |
-| `power_lp` | at most 0.35 mW | 0.16843 mW | tt lp=1 | schematic, core extracted | met (stretch) |
+| `convert_typical` | at most 3 LSB | 0.4922 LSB | tt lp=0 | schematic, core extracted | met |
+| `power_fast` | at most 1 mW | 0.50048 mW | tt lp=0 | schematic, core extracted | met |
+| `power_lp` | at most 0.35 mW | 0.16888 mW | tt lp=1 | schematic, core extracted | met (stretch) |
 | `noise_input` | at most 250 uV rms | 453.81 uV rms | ff_hot | schematic, core extracted | missed (stretch) |
-| `sndr_model` | at least 56 dB | none | - | model, not built | not measured |
-| `model_agreement` | at most 2 mV | none | - | model, not built | not measured |
+| `sndr_model` | at least 56 dB | 57.51 dB | ff_hot | model | met |
+| `model_agreement` | at most 2 mV | none | - | agree bench not built | not measured |
 | `seq_bench` | at most 0 | 0 | tt | logic | met |
 | `seq_reset` | at most 0 | 0 | tt | logic | met |
 | `flow_setup` | at least 0 ns | -1.1073 ns | tt | logic | missed |
@@ -64,9 +68,13 @@ corner.
 | `residue_lead_lp` | at most 1 mV | 0.0774 mV | ss_cold | schematic, core extracted | met |
 | `residue_ripple_lp` | at most 0.5 mV | 1.5116 mV | ss_hot | schematic, core extracted | missed |
 | `cmfb_startup_lp` | at most 20 mV | 6.5446 mV | ss_hot | schematic, core extracted | met |
-| `convert_sndr` | at least 56 dB | 59.46 dB | tt lp=0 | schematic, core extracted | met |
+| `convert_sndr` | at least 56 dB | 60.65 dB | tt lp=0 | schematic, core extracted | met |
+| `sar_margin` | at least 0.3 ns | 0.0053 ns | ss_cold | schematic (loop bench) | missed |
+| `sar_readback` | at most 0 | 0 | tt | schematic (loop bench) | met |
+| `sar_codes` | at most 0 | 0 | tt | schematic (loop bench) | met |
 
-The run took 2012 s and 197.3 CPU-minutes on 8 cores, against a budget of 200.
+The run took 2350 s and 219.0 CPU-minutes on 8 cores, over the budget of 200 (see
+`signoff/pending`, line `ci_budget`).
 
 
 ## Use
@@ -82,8 +90,9 @@ every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts
 | `make` | Builds the sequencer's Verilator model and draws the core into `build/gds/ramp_core.gds` | 1 min | `build/` |
 | `signoff sim signoff/ringadc.toml convert --corner tt --at lp=0 --samples 0` | One whole conversion of 16 sine samples near Nyquist at 20 MS/s, on the extracted core | 8 to 11 min on one core | `build/signoff/ringadc.sim.convert/spec/convert/tt_lp_0.0/` (deck, log, figures), `spec/table.md` |
 | `signoff sim signoff/ringadc.toml settle --corner ss_hot --samples 0` | Residue settling of the interstage loop at one corner | 3 min | `build/signoff/ringadc.sim.settle/` |
-| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 34 min on 8 cores (197 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
+| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 40 min on 8 cores (219 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
 | `signoff sim signoff/ringadc.toml model --corner tt --samples 0 --out build/model_tt` | Chain and noise runs at one corner, then the converter model over 20 mismatch seeds (`doc/model.md`) | 40 s on one core | `build/model_tt/spec/model/tt/` (runs, `parameters.json`) |
+| `signoff sim signoff/ringadc.toml sarloop --corner ss_cold --samples 0` | The stage-1 loop through the bit cells: cdac1, cmp1 and five cells converting five inputs (`doc/sarbit.md`) | 1 to 1.5 min on one core | `build/signoff/ringadc.sim.sarloop/` (deck, `sarloop.txt`, `post.log`) |
 | `make model RUN=build/model_tt` | The model on the parameters of that run: spectrum summary and a table of its terms | 5 s | terminal |
 | `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp`; exits 1 while no code meets the acceptance rule | about 50 min with `TRIM_JOBS=5` (eight block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
 | `signoff run corners/crossed.toml` | Each block's shortest bench at the crossed corners, outside CI | 15 min on 8 cores | `doc/corners.md` holds the last figures |

@@ -96,7 +96,7 @@ exactly at the measured instants left the 50 ps run's figures where they were.
 | 50 ps, breakpoints at the measured instants | 5847 | 14454 | 62 s | 1.9283 | 1.9174 | 0.0317 | 11.277 |
 
 On the drawn core of attempt 16 a 40 ps limit was checked against 30 ps, by hand runs of the deck
-that the clean-clone run of commit 21d5927 wrote (extracted core), and accepted.
+that the clean-clone run of commit 21d5927 wrote (extracted core).
 
 | Run (lpsettle) | CPU time | err_mv | ripple_mv | lead_shift_mv | cm_err_mv |
 |---|---|---|---|---|---|
@@ -104,6 +104,10 @@ that the clean-clone run of commit 21d5927 wrote (extracted core), and accepted.
 | tt, 40 ps | 104 s | 0.1306 | 0.1686 | 0.0258 | 3.648 |
 | ss_hot, 30 ps | 133 s | 1.5471 | 1.5116 | 0.0170 | 6.545 |
 | ss_hot, 40 ps | 105 s | 1.5475 | 1.5119 | 0.0190 | 6.543 |
+
+The 40 ps limit passed at tt and ss_hot, but the clean-clone run of commit a29a100 showed it at
+ff_hot, where the amplifier is fastest: ripple_mv went from 0.63 to 0.68 mV (10% of its 0.5 mV
+limit) and err_mv from 0.66 to 0.68 mV. The deck went back to 30 ps.
 
 ### Residue settling
 
@@ -186,3 +190,18 @@ At 5 MS/s every code stayed. At 20 MS/s two of the sixteen codes moved by one LS
 and 321 to 320), because those samples lie within a few picoseconds of a code edge, and the
 sampling instants moved by 3 to 4 ps. Every figure moved by less than 5% of its limit (convert_typical
 at most 3 LSB, convert_sndr at least 56 dB, power_fast at most 1 mW), so trap was accepted.
+
+### Parallel runs
+
+The clean-clone run of commit a29a100 took 219.0 CPU-minutes, against 197 for the run of 21d5927,
+although most decks were unchanged: settle and dc16 each took about 20% longer per run. Hand runs
+of the settle deck of that CI run at tt on the otherwise idle machine show why.
+
+| Copies run at once | CPU time of each |
+|---|---|
+| 1 | 161 s |
+| 4 | 161 to 174 s |
+| 8 | 183 to 190 s |
+
+With every core busy a run costs about 15% more CPU than alone, so the CPU figure of `.ci/run`
+rises with the number of benches that overlap, not only with their count.
