@@ -110,8 +110,9 @@ row at every corner and the planted fault `dummy_short`. To redraw the picture, 
 
 ## Results
 
-The figures come from the clean-clone CI run on commit e27155a (`signoff run
-signoff/ramp_core.toml`, SIGNOFF PASS) and from the extraction of the same layout. Each output is
+The figures come from the clean-clone CI run on commit a29a100 (`signoff run
+signoff/ramp_core.toml`, SIGNOFF PASS, corebias at a 500 ps step limit) and from the extraction of
+the same layout. Each output is
 kept off the tracks beside the stage-1 nets, because an output-to-g1 coupling lowers the residue
 gain (see the design-failure note on the extracted core's settling).
 
@@ -121,7 +122,7 @@ gain (see the design-failure note on the extracted core's settling).
 | LVS | 87 devices and 14 ports match |
 | Area | 6423 um² (135.3 um by 47.5 um) |
 | Extracted wiring | 427 fF |
-| core_bias_startup | 0.184 % at ff_hot, at most 1 % (extracted) |
+| core_bias_startup | 0.181 % at ff_hot, at most 1 % (extracted) |
 | Fault dummy_short | caught by LVS (one rppd more in the layout) |
 
 The table below still describes the earlier core (stage 2 at 0.3x, 7007 um²), before attempt 16
