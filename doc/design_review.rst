@@ -233,8 +233,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - The CI budget with the bit cells, the model and the faults exceeds 200 CPU-minutes.
      - Shorter records (dc16 on trap with a 500 ps step, checked against 50 ps gear), an event clock in dc16, longer step limits in bias, corebias and lpsettle where no figure moves (``doc/failures/runtime.md``), a model bench of about 40 CPU-seconds a corner, budget measured.
-     - ``.ci/run`` prints the CPU minutes of ``make check``. Not met: 219.0 CPU-minutes in the
-       clean-clone run of commit a29a100, listed as ``ci_budget`` in ``signoff/pending``.
+     - ``.ci/run`` prints the CPU minutes of ``make check``. Not met: 218.5 CPU-minutes in the
+       clean-clone run of commit 4e4700e, listed as ``ci_budget`` in ``signoff/pending``.
    * - V15
      - minor
      - At the fast corner a pointer faster than rdy falling would take the old decision.

@@ -24,7 +24,7 @@ extracted netlist.
 
 ## Results
 
-Figures from the clean-clone run of `.ci/run` on 2026-12-21 (commit a29a100, `signoff run
+Figures from the clean-clone run of `.ci/run` on 2026-12-21 (commit 4e4700e, `signoff run
 signoff/ringadc.toml`, `build/signoff/ringadc/spec/table.md`). Every analog row simulates the
 blocks' schematics with estimated wire loads and the ring-amplifier core's extracted netlist, with
 the trim codes of `cal/dz_trim.sp`. sndr_model comes from the model with parameters from its own
@@ -34,9 +34,7 @@ miss stands in `signoff/pending` with its reason, so nothing is signed off yet. 
 configuration (`signoff/ramp_core.toml`) ended in `SIGNOFF PASS`: DRC and LVS clean,
 core_bias_startup 0.181 % at ff_hot (extracted), and the planted fault dummy_short caught. The
 planted faults overlap_sign and msb_capacitor were caught; trim_polarity is built and not caught
-(see `signoff/pending`). The four `_lp` rows of the 5 MS/s enable (lpsettle) come from the
-clean-clone run of commit 21d5927 instead, because the step limit of that deck went back to the
-30 ps of that run after this one. Where names the worst corner.
+(see `signoff/pending`). Where names the worst corner.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -73,7 +71,7 @@ clean-clone run of commit 21d5927 instead, because the step limit of that deck w
 | `sar_readback` | at most 0 | 0 | tt | schematic (loop bench) | met |
 | `sar_codes` | at most 0 | 0 | tt | schematic (loop bench) | met |
 
-The run took 2350 s and 219.0 CPU-minutes on 8 cores, over the budget of 200 (see
+The run took 2246 s and 218.5 CPU-minutes on 8 cores, over the budget of 200 (see
 `signoff/pending`, line `ci_budget`).
 
 
@@ -90,7 +88,7 @@ every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts
 | `make` | Builds the sequencer's Verilator model and draws the core into `build/gds/ramp_core.gds` | 1 min | `build/` |
 | `signoff sim signoff/ringadc.toml convert --corner tt --at lp=0 --samples 0` | One whole conversion of 16 sine samples near Nyquist at 20 MS/s, on the extracted core | 8 to 11 min on one core | `build/signoff/ringadc.sim.convert/spec/convert/tt_lp_0.0/` (deck, log, figures), `spec/table.md` |
 | `signoff sim signoff/ringadc.toml settle --corner ss_hot --samples 0` | Residue settling of the interstage loop at one corner | 3 min | `build/signoff/ringadc.sim.settle/` |
-| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 40 min on 8 cores (219 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
+| `make check` | Builds everything, runs pytest and `signoff run` on each configuration in `signoff/` | 38 min on 8 cores (219 CPU-minutes) | `build/signoff/ramp_core/` and `build/signoff/ringadc/` (`report.json`), `spec/table.md`, `spec/values.csv` |
 | `signoff sim signoff/ringadc.toml model --corner tt --samples 0 --out build/model_tt` | Chain and noise runs at one corner, then the converter model over 20 mismatch seeds (`doc/model.md`) | 40 s on one core | `build/model_tt/spec/model/tt/` (runs, `parameters.json`) |
 | `signoff sim signoff/ringadc.toml sarloop --corner ss_cold --samples 0` | The stage-1 loop through the bit cells: cdac1, cmp1 and five cells converting five inputs (`doc/sarbit.md`) | 1 to 1.5 min on one core | `build/signoff/ringadc.sim.sarloop/` (deck, `sarloop.txt`, `post.log`) |
 | `make model RUN=build/model_tt` | The model on the parameters of that run: spectrum summary and a table of its terms | 5 s | terminal |

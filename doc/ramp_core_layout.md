@@ -110,7 +110,7 @@ row at every corner and the planted fault `dummy_short`. To redraw the picture, 
 
 ## Results
 
-The figures come from the clean-clone CI run on commit a29a100 (`signoff run
+The figures come from the clean-clone CI run on commit 4e4700e (`signoff run
 signoff/ramp_core.toml`, SIGNOFF PASS, corebias at a 500 ps step limit) and from the extraction of
 the same layout. Each output is
 kept off the tracks beside the stage-1 nets, because an output-to-g1 coupling lowers the residue
