@@ -131,7 +131,10 @@ def main():
         elif held:
             allowed = {31}
         elif cal:
-            allowed = {value([level(wave, name, read, vdd) for name in CAL_WORD])}
+            cal_word = value([level(wave, name, read, vdd) for name in CAL_WORD])
+            if cal_word is None:
+                raise WaveformError(f"conversion {index}: the cal word is undecided")
+            allowed = {cal_word}
         else:
             allowed = expected_codes(input_volts)
         if allowed is not None and value(applied) not in allowed:
