@@ -1,0 +1,1 @@
+patch -p1 -i tests/faults/overlap_sign.patch

@@ -1,0 +1,1 @@
+signoff run signoff/ringadc.toml --only spec
