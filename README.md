@@ -72,7 +72,9 @@ planted faults overlap_sign and msb_capacitor were caught; trim_polarity is buil
 | `sar_codes` | at most 0 | 0 | tt | schematic (loop bench) | met |
 
 The run took 2246 s and 218.5 CPU-minutes on 8 cores, over the budget of 200 (see
-`signoff/pending`, line `ci_budget`).
+`signoff/pending`, line `ci_budget`). After that total, `.ci/run` prints a table of the time of each
+bench (runs, minutes a run, minutes in all) against it, timed from each run's log files because
+signoff records no CPU time of a run.
 
 
 ## Use
@@ -94,6 +96,7 @@ every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts
 | `make model RUN=build/model_tt` | The model on the parameters of that run: spectrum summary and a table of its terms | 5 s | terminal |
 | `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp`; exits 1 while no code meets the acceptance rule | about 50 min with `TRIM_JOBS=5` (eight block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
 | `signoff run corners/crossed.toml` | Each block's shortest bench at the crossed corners, outside CI | 15 min on 8 cores | `doc/corners.md` holds the last figures |
+| `python3 tools/cpu_table.py ramp_core ringadc` | The time of each bench of the last `signoff run` of each configuration, from the run folders' log files (wall time); exits 1 on a missing or damaged result | seconds | terminal |
 | `make tables` | Regenerates the gm/ID, switch-resistance and inverter-delay tables | 5 min | `doc/tables/` |
 | `make clock` | Regenerates the event clock of the dc16 bench | seconds | `benches/clock.txt` |
 
@@ -113,5 +116,5 @@ Start a long run in the background. signoff prints each bench as it finishes.
 | `corners/` | The crossed-corner configuration, kept out of CI |
 | `flow/` | The sequencer's stock OpenROAD flow: configuration, constraints and timing script |
 | `doc/` | Datasheet, block notes, layout, crossed corners, design review (`design_review.rst`) and design-failure notes (`failures/`) |
-| `tools/` | Generator of the sizing tables |
+| `tools/` | Generators of the sizing tables and the bench clock, and the time table of a sign-off run |
 | `tests/` | pytest tests, their synthetic cases (`cases/`), the planted slips that the tests must catch (`cases/slips/`) and the planted faults of `signoff` (`faults/`) |
