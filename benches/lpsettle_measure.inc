@@ -29,8 +29,15 @@ let cm2mv = abs(cm2)*1000
 echo "first amplify phase ends with the common mode $&cm1mv mV from VCM, the settled one $&cm2mv mV"
 let cmmax = max(cm1mv, cm2mv)
 
+* common mode of the first phase against its own end value
+meas tran cmhigh max vcmo from=$&t15 to=$&tend
+meas tran cmlow min vcmo from=$&t15 to=$&tend
+let cmsettle = max(cmhigh - cm1, cm1 - cmlow)*1000
+echo "first amplify phase common mode is at most $&cmsettle mV from its end value after 15 ns"
+
 echo "err_mv = $&err"
 echo "ripple_mv = $&rip"
 echo "lead_shift_mv = $&shift"
 echo "cm_err_mv = $&cmmax"
+echo "cm_settle_mv = $&cmsettle"
 .endc

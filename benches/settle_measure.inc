@@ -4,8 +4,10 @@
 
 .control
 let vres = v(xadc.outp) - v(xadc.outn)
+let vcmo = (v(xadc.outp) + v(xadc.outn))/2
 let errmax = 0
 let ripmax = 0
+let cmmax = 0
 let ends = vector(5)
 let ideal = vector(5)
 let ideal[0] = r1
@@ -26,11 +28,22 @@ while k < 5
   let rip = (vmax - vmin)*1000
   let ends[k] = vend
   echo "residue $&k ends at $&vend V, error after 15 ns $&err mV, ripple $&rip mV"
+
+  * common mode against its own end value
+  meas tran cmend find vcmo at=$&tend
+  meas tran cmhigh max vcmo from=$&t15 to=$&tend
+  meas tran cmlow min vcmo from=$&t15 to=$&tend
+  let cmdev = max(cmhigh - cmend, cmend - cmlow)*1000
+  echo "residue $&k common mode ends at $&cmend V, largest distance after 15 ns $&cmdev mV"
+
   if err > errmax
     let errmax = err
   end
   if rip > ripmax
     let ripmax = rip
+  end
+  if cmdev > cmmax
+    let cmmax = cmdev
   end
   let k = k + 1
 end
@@ -61,4 +74,5 @@ echo "hold_pp_mv = $&holdpp"
 echo "lin_mv = $&linmv"
 echo "offset_mv = $&offmv"
 echo "fit_gain_err_pct = $&gainpct"
+echo "cm_settle_mv = $&cmmax"
 .endc
