@@ -69,7 +69,28 @@ def window(start, stop, final, first, peak):
             (stop + 2e-9, final - 0.2)]
 
 
-def settle_case(tmp_path, firsts, peaks, ends, hold_pp):
+def ring(start, stop, final, swings, edge=None):
+    """A common-mode phase that steps through swings 0.4 ns apart from start and reads final at stop.
+
+    With edge, it sits 3 mV above final until edge and is flat at final after it. Large swings
+    outside the window must not reach the figures.
+    """
+    if edge is not None:
+        return [(start - 3e-9, final + 0.05), (start - 2e-9, final + 0.003), (edge, final + 0.003),
+                (edge + 50e-12, final), (stop + GUARD, final), (stop + 2e-9, final - 0.05)]
+    points = [(start - 3e-9, final + 0.05), (start - 2e-9, final - 0.05),
+              (start - GUARD, final + swings[0])]
+    points += [(start + k * 0.4e-9, final + swing) for k, swing in enumerate(swings)]
+    return points + [(stop, final), (stop + GUARD, final), (stop + 2e-9, final - 0.05)]
+
+
+def settle_amplify(index):
+    """Start and end of the settle window of residue index."""
+    amplify = TFIRST + index * TCONV + 11 * TCLK
+    return amplify + 15e-9, amplify + 7 * TCLK - 50e-12
+
+
+def settle_case(tmp_path, firsts, peaks, ends, hold_pp, common=None):
     points = [(0.0, 0.0)]
     for index, (first, peak, end) in enumerate(zip(firsts, peaks, ends)):
         amplify = TFIRST + index * TCONV + 11 * TCLK
@@ -85,7 +106,7 @@ def settle_case(tmp_path, firsts, peaks, ends, hold_pp):
     params = {"tfirst": TFIRST, "tconv": TCONV, "tclk": TCLK, "tc5": TC5, "thold": THOLD,
               "trimcode": 3}
     params.update({f"r{k + 1}": value for k, value in enumerate(IDEAL)})
-    common = [(0.0, 0.01), (440e-9, -0.01)]
+    common = common or [(0.0, 0.01), (440e-9, -0.01)]
     return run_deck(tmp_path, "settle_measure.inc", points, common, params, 440e-9)
 
 
@@ -124,7 +145,8 @@ def test_settle_line_of_a_bent_residue(tmp_path, bent, lin_mv, gain_pct):
     assert figures["fit_gain_err_pct"] == pytest.approx(gain_pct, abs=1e-4)
 
 
-def lpsettle_case(tmp_path, first, peak, final, settled, common_first, common_settled):
+def lpsettle_case(tmp_path, first, peak, final, settled, common_first, common_settled,
+                  swings=None, edge=None):
     amplify = TONE + 11 * TCLK
     end_two = TTWO + 18 * TCLK - 50e-12
     points = [(0.0, 0.0)] + window(amplify + 15e-9, TONE + 18 * TCLK - 50e-12, final, first, peak)
@@ -132,6 +154,9 @@ def lpsettle_case(tmp_path, first, peak, final, settled, common_first, common_se
                (250e-9, settled)]
     common = [(0.0, 0.0), (TONE + 18 * TCLK - 50e-12, common_first), (end_two, common_settled),
               (250e-9, 0.0)]
+    if swings is not None or edge is not None:
+        common = [(0.0, 0.0)] + ring(amplify + 15e-9, TONE + 18 * TCLK - 50e-12, common_first, swings, edge)
+        common += [(end_two, common_settled), (250e-9, 0.0)]
     params = {"tone": TONE, "ttwo": TTWO, "tclk": TCLK}
     return run_deck(tmp_path, "lpsettle_measure.inc", points, common, params, 250e-9)
 
@@ -145,3 +170,75 @@ def test_lpsettle_figures_of_known_phases(tmp_path, order):
     assert figures["ripple_mv"] == pytest.approx(0.85, abs=1e-6)
     assert figures["lead_shift_mv"] == pytest.approx(1.1, abs=1e-6)
     assert figures["cm_err_mv"] == pytest.approx(12.0, abs=1e-6)
+
+
+# Common-mode ring, deeper below its end value than above
+RING = np.array([0.3, -0.7, 0.45, -0.2, 0.1]) * 1e-3
+
+
+def settle_common(finals, phases):
+    """Common mode flat at each residue's end value, with ring() arguments for the residues in phases."""
+    points = [(0.0, finals[0])]
+    for index, final in enumerate(finals):
+        start, stop = settle_amplify(index)
+        if index in phases:
+            points += ring(start, stop, final, **phases[index])
+        else:
+            points += [(start - 2e-9, final), (stop + 2e-9, final)]
+    return points + [(440e-9, finals[-1])]
+
+
+def test_settle_differential_only_reads_no_common_mode(tmp_path):
+    firsts = np.array([0.8, -0.3, 0.2, 0.1, -0.5]) * 1e-3
+    peaks = np.array([-0.2, 0.6, 0.1, -0.4, 0.3]) * 1e-3
+    figures = settle_case(tmp_path, firsts, peaks, 1.02 * np.array(IDEAL), hold_pp=0.37e-3,
+                          common=settle_common([0.0] * 5, {}))
+    assert figures["err_mv"] == pytest.approx(0.8, abs=1e-6)
+    assert figures["cm_settle_mv"] == pytest.approx(0.0, abs=1e-5)
+
+
+@pytest.mark.parametrize("order", ["worst first", "worst last"])
+def test_settle_common_mode_worst_residue(tmp_path, order):
+    # Residue 1 rings with RING and residue 3 with half of it inverted, then the other way round
+    scales = {1: 1.0, 3: -0.5} if order == "worst first" else {1: 0.5, 3: -1.0}
+    phases = {index: {"swings": scale * RING} for index, scale in scales.items()}
+    common = settle_common([0.004, -0.003, 0.002, 0.006, -0.001], phases)
+    figures = settle_case(tmp_path, np.zeros(5), np.zeros(5), np.array(IDEAL), hold_pp=0.0,
+                          common=common)
+    assert figures["err_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["cm_settle_mv"] == pytest.approx(0.7, abs=1e-5)
+
+
+@pytest.mark.parametrize("edge, cm_settle_mv", [(-0.1e-9, 0.0), (0.05e-9, 3.0)],
+                         ids=["step before 15 ns", "step after 15 ns"])
+def test_settle_common_mode_window(tmp_path, edge, cm_settle_mv):
+    start, _ = settle_amplify(2)
+    common = settle_common([0.0, 0.0, -0.002, 0.0, 0.0], {2: {"swings": None, "edge": start + edge}})
+    figures = settle_case(tmp_path, np.zeros(5), np.zeros(5), np.array(IDEAL), hold_pp=0.0,
+                          common=common)
+    assert figures["cm_settle_mv"] == pytest.approx(cm_settle_mv, abs=1e-5)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["ring low", "ring high"])
+def test_lpsettle_common_mode_ring(tmp_path, sign):
+    figures = lpsettle_case(tmp_path, first=-0.6e-3, peak=0.25e-3, final=0.7492, settled=0.7503,
+                            common_first=-0.012, common_settled=0.007, swings=sign * RING)
+    assert figures["err_mv"] == pytest.approx(0.6, abs=1e-6)
+    assert figures["cm_err_mv"] == pytest.approx(12.0, abs=1e-6)
+    assert figures["cm_settle_mv"] == pytest.approx(0.7, abs=1e-5)
+
+
+@pytest.mark.parametrize("edge, cm_settle_mv", [(-0.1e-9, 0.0), (0.05e-9, 3.0)],
+                         ids=["step before 15 ns", "step after 15 ns"])
+def test_lpsettle_common_mode_window(tmp_path, edge, cm_settle_mv):
+    start = TONE + 11 * TCLK + 15e-9
+    figures = lpsettle_case(tmp_path, first=0.0, peak=0.0, final=0.7492, settled=0.7492,
+                            common_first=0.005, common_settled=0.0, edge=start + edge)
+    assert figures["cm_settle_mv"] == pytest.approx(cm_settle_mv, abs=1e-5)
+
+
+def test_lpsettle_differential_only_reads_no_common_mode(tmp_path):
+    figures = lpsettle_case(tmp_path, first=-0.6e-3, peak=0.25e-3, final=0.7492, settled=0.7503,
+                            common_first=0.0, common_settled=0.0, swings=np.zeros(5))
+    assert figures["ripple_mv"] == pytest.approx(0.85, abs=1e-6)
+    assert figures["cm_settle_mv"] == pytest.approx(0.0, abs=1e-5)
