@@ -37,7 +37,7 @@ Vhigh high_source 0 {vdd}
 Rhigh high_source high 100
 Rlow low 0 100
 
-* Drive the phases, conversion k tracks from 50k ns and the last amplification is held 100 ns
+* Drive the phases, conversion k tracks from 50k ns and the last amplification is held 150 ns
 Vaz az_source 0 PWL(
 + 0n {vdd} 15n {vdd} 15.05n 0 50n 0 50.05n {vdd} 65n {vdd}
 + 65.05n 0 100n 0 100.05n {vdd} 115n {vdd} 115.05n 0 150n 0
@@ -61,15 +61,15 @@ Vamp amp_source 0 PWL(
 + 0n 0 30n 0 30.05n {vdd} 47.5n {vdd} 47.55n 0 80n 0
 + 80.05n {vdd} 97.5n {vdd} 97.55n 0 130n 0 130.05n {vdd} 147.5n {vdd}
 + 147.55n 0 180n 0 180.05n {vdd} 197.5n {vdd} 197.55n 0 230n 0
-+ 230.05n {vdd} 247.5n {vdd} 247.55n 0 280n 0 280.05n {vdd} 380n {vdd}
-+ 380.05n 0)
++ 230.05n {vdd} 247.5n {vdd} 247.55n 0 280n 0 280.05n {vdd} 430n {vdd}
++ 430.05n 0)
 Ramp amp_source amp 100
 Vsmp2 smp2_source 0 PWL(
 + 0n 0 17.5n 0 17.55n {vdd} 47.5n {vdd} 47.55n 0 67.5n 0
 + 67.55n {vdd} 97.5n {vdd} 97.55n 0 117.5n 0 117.55n {vdd} 147.5n {vdd}
 + 147.55n 0 167.5n 0 167.55n {vdd} 197.5n {vdd} 197.55n 0 217.5n 0
-+ 217.55n {vdd} 247.5n {vdd} 247.55n 0 267.5n 0 267.55n {vdd} 380n {vdd}
-+ 380.05n 0)
++ 217.55n {vdd} 247.5n {vdd} 247.55n 0 267.5n 0 267.55n {vdd} 430n {vdd}
++ 430.05n 0)
 Rsmp2 smp2_source smp2 100
 
 * Walk the stage-1 bottom plates through a SAR search
@@ -130,6 +130,14 @@ XCMP inn inp low cmpp cmpn vddb 0 strongarm
 CWTP inp 0 20f ; wire estimate
 CWTN inn 0 20f ; wire estimate
 
+* Inject an equal common-mode charge at 380 ns
+* Current sources carry it because coupling capacitors would load the top plates and move every
+* figure read before 380 ns. The 0.3 fC is what 100 mV puts through 3 fF.
+.param qcm = 0.3f
+.param icm = {qcm/150p}
+Icmp 0 inp PWL(0 0 380n 0 380.05n {icm} 380.15n {icm} 380.2n 0)
+Icmn 0 inn PWL(0 0 380n 0 380.05n {icm} 380.15n {icm} 380.2n 0)
+
 * Reset the top plates as cdac1 does
 * The bridge carries the differential array current and the pairs hold the common mode; the
 * dummies turn on one gate after the bridge turns off.
@@ -154,7 +162,7 @@ CWON outn 0 20f ; wire estimate, as in the top level
 
 .control
 save outp outn vcm vddc#branch
-tran 20p 381n
+tran 20p 431n
 
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2 - v(vcm)
@@ -218,6 +226,78 @@ echo "gain_neg750_pct = $&gain_neg750_pct"
 echo "gain_pos375_pct = $&gain_pos375_pct"
 echo "zero_err_mv = $&zero_err_mv"
 echo "gain_neg375_pct = $&gain_neg375_pct"
+
+* Common-mode step
+* The response is cut into lobes, each starting where the distance from the final value passes 1%
+* of its largest value with the other sign, and each lobe keeps its own peak. The damping ratio
+* comes from the logarithmic decrement of the first and third peaks, which share a sign:
+* cm_zeta = d/sqrt(4 pi^2 + d^2) with d = ln(peak1/peak3).
+meas tran cmfinal avg voc from=420n to=430n
+meas tran cmdiffpp pp vod from=380n to=430n
+let deviation = voc - cmfinal
+let distance = abs(deviation)
+meas tran cmlargest max distance from=380n to=430n
+let band = 0.01*cmlargest
+let peak = vector(3)*0
+let tpeak = vector(3)*0
+let lobes = 0
+let side = 0
+let slot = 0
+
+* find 380 ns
+let index = length(time) - 1
+while time[index] > 380e-9
+  let index = index - 1
+end
+
+* walk the lobes to 430 ns
+while time[index] <= 430e-9
+  let now = deviation[index]
+  let flip = 0
+  if now > band
+    if side < 1
+      let flip = 1
+    end
+  end
+  if now < -band
+    if side > -1
+      let flip = -1
+    end
+  end
+  if flip <> 0
+    let side = flip
+    let lobes = lobes + 1
+    if lobes > 3
+      break
+    end
+    let slot = lobes - 1
+    let peak[slot] = now
+    let tpeak[slot] = time[index]
+  end
+  if lobes > 0
+    if abs(now) > abs(peak[slot])
+      let peak[slot] = now
+      let tpeak[slot] = time[index]
+    end
+  end
+  let index = index + 1
+end
+
+let cm_step_mv = 1e3*abs(peak[0])
+let cm_to_diff_mv = 1e3*cmdiffpp
+if lobes >= 3
+  let decrement = ln(peak[0]/peak[2])
+  let cm_period_ns = 1e9*(tpeak[2] - tpeak[0])
+  let cm_zeta = decrement/sqrt(4*pi*pi + decrement*decrement)
+else
+  echo "no second common-mode peak of the first one's sign above 1% of it by 430 ns, so the ring counts as overdamped and cm_zeta reads 1, cm_period_ns 0"
+  let cm_period_ns = 0
+  let cm_zeta = 1
+end
+echo "cm_step_mv = $&cm_step_mv"
+echo "cm_period_ns = $&cm_period_ns"
+echo "cm_zeta = $&cm_zeta"
+echo "cm_to_diff_mv = $&cm_to_diff_mv"
 .endc
 
 .end
