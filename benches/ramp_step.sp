@@ -228,27 +228,30 @@ echo "zero_err_mv = $&zero_err_mv"
 echo "gain_neg375_pct = $&gain_neg375_pct"
 
 * Common-mode step
-* The response is cut into lobes, each starting where the distance from the final value passes 1%
-* of its largest value with the other sign, and each lobe keeps its own peak. The damping ratio
-* comes from the logarithmic decrement of the first and third peaks, which share a sign:
-* cm_zeta = d/sqrt(4 pi^2 + d^2) with d = ln(peak1/peak3).
+* The response from 380.5 ns, after the injection, is cut into lobes, each starting where the
+* distance from the final value passes 1% of its largest value with the other sign, and each lobe
+* keeps its own peak. A first lobe that only decays from 380.5 ns is the offset left from before the
+* step, not a peak, and is dropped. The damping ratio comes from the logarithmic decrement of the
+* first and third peaks, which share a sign: cm_zeta = d/sqrt(4 pi^2 + d^2) with d = ln(peak1/peak3).
 meas tran cmfinal avg voc from=420n to=430n
 meas tran cmdiffpp pp vod from=380n to=430n
 let deviation = voc - cmfinal
 let distance = abs(deviation)
-meas tran cmlargest max distance from=380n to=430n
+meas tran cmlargest max distance from=380.5n to=430n
 let band = 0.01*cmlargest
-let peak = vector(3)*0
-let tpeak = vector(3)*0
+let peak = vector(4)*0
+let tpeak = vector(4)*0
 let lobes = 0
 let side = 0
 let slot = 0
 
-* find 380 ns
+* find 380.5 ns
 let index = length(time) - 1
-while time[index] > 380e-9
+while time[index] > 380.5e-9
   let index = index - 1
 end
+let index = index + 1
+let tbegin = time[index]
 
 * walk the lobes to 430 ns
 while time[index] <= 430e-9
@@ -267,7 +270,7 @@ while time[index] <= 430e-9
   if flip <> 0
     let side = flip
     let lobes = lobes + 1
-    if lobes > 3
+    if lobes > 4
       break
     end
     let slot = lobes - 1
@@ -283,14 +286,28 @@ while time[index] <= 430e-9
   let index = index + 1
 end
 
-let cm_step_mv = 1e3*abs(peak[0])
+* drop the offset lobe
+let first = 0
+if lobes > 0
+  if tpeak[0] <= tbegin
+    let first = 1
+  end
+end
+let third = first + 2
+
 let cm_to_diff_mv = 1e3*cmdiffpp
-if lobes >= 3
-  let decrement = ln(peak[0]/peak[2])
-  let cm_period_ns = 1e9*(tpeak[2] - tpeak[0])
+if lobes > first
+  let cm_step_mv = 1e3*abs(peak[first])
+else
+  echo "no common-mode peak after the injection, so cm_step_mv is the largest distance from the final value"
+  let cm_step_mv = 1e3*cmlargest
+end
+if lobes > third
+  let decrement = ln(peak[first]/peak[third])
+  let cm_period_ns = 1e9*(tpeak[third] - tpeak[first])
   let cm_zeta = decrement/sqrt(4*pi*pi + decrement*decrement)
 else
-  echo "no second common-mode peak of the first one's sign above 1% of it by 430 ns, so the ring counts as overdamped and cm_zeta reads 1, cm_period_ns 0"
+  echo "no second common-mode peak of the first one's sign above 1% of the largest distance by 430 ns, so the ring counts as overdamped and cm_zeta reads 1, cm_period_ns 0"
   let cm_period_ns = 0
   let cm_zeta = 1
 end
