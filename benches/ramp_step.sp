@@ -229,7 +229,7 @@ echo "gain_neg375_pct = $&gain_neg375_pct"
 
 * Common-mode step
 * The response from 380.5 ns, after the injection, is cut into lobes, each starting where the
-* distance from the final value passes 1% of its largest value with the other sign, and each lobe
+* distance from the final value passes 0.1% of its largest value with the other sign, and each lobe
 * keeps its own peak. A first lobe that only decays from 380.5 ns is the offset left from before the
 * step, not a peak, and is dropped. The damping ratio comes from the logarithmic decrement of the
 * first and third peaks, which share a sign: cm_zeta = d/sqrt(4 pi^2 + d^2) with d = ln(peak1/peak3).
@@ -238,7 +238,7 @@ meas tran cmdiffpp pp vod from=380n to=430n
 let deviation = voc - cmfinal
 let distance = abs(deviation)
 meas tran cmlargest max distance from=380.5n to=430n
-let band = 0.01*cmlargest
+let band = 0.001*cmlargest
 let peak = vector(4)*0
 let tpeak = vector(4)*0
 let lobes = 0
@@ -307,7 +307,7 @@ if lobes > third
   let cm_period_ns = 1e9*(tpeak[third] - tpeak[first])
   let cm_zeta = decrement/sqrt(4*pi*pi + decrement*decrement)
 else
-  echo "no second common-mode peak of the first one's sign above 1% of the largest distance by 430 ns, so the ring counts as overdamped and cm_zeta reads 1, cm_period_ns 0"
+  echo "no second common-mode peak of the first one's sign above 0.1% of the largest distance by 430 ns, so the ring counts as overdamped and cm_zeta reads 1, cm_period_ns 0"
   let cm_period_ns = 0
   let cm_zeta = 1
 end
