@@ -136,9 +136,29 @@ with a 32-unit stage-1 array driven through 100 Ohm, Cf, the idle stage-1 compar
 `strongarm` instance on the top plates), 20 fF of wire, cdac1's own top-plate switches (the bridge,
 the pairs to VCM and the delayed dummies), and a `cdac2` instance on the outputs holding the code
 100000. It walks the stage-1 bottom plates through the SAR search of residues +0.75, -0.75, +0.375,
-0 and -0.375 V in five consecutive conversions and holds one more amplification for 100 ns. It
+0 and -0.375 V in five consecutive conversions and holds one more amplification for 150 ns. It
 prints `err_mv`, `ripple_mv`, `hold_pp_mv`, `lin_mv` and `offset_mv` exactly as the settle bench
 does, and reads its trim code from `cal/dz_trim.sp`. One run takes about 3 minutes alone.
+
+The last 50 ns of the held amplification give you the common-mode step response. At 380 ns, once
+`hold_pp_mv` has been read, two ideal current sources put 0.3 fC into each top plate (what 100 mV
+puts through 3 fF), so every earlier figure stays as it was. `cm_step_mv` is the first peak of the
+output common mode after the injection, taken from its final value (the average over 420 to
+430 ns), `cm_period_ns` and `cm_zeta` are the period and the damping ratio from the first and third
+peaks, and `cm_to_diff_mv` is the differential output's peak-to-peak over 380 to 430 ns, which shows
+how much of the common-mode ring turns differential. When no second peak of the first one's sign
+appears, the run prints a line that says so and reads `cm_zeta` as 1 and `cm_period_ns` as 0.
+
+| Corner | Code | cm_step_mv | cm_period_ns | cm_zeta | cm_to_diff_mv |
+|---|---|---|---|---|---|
+| ss_hot | 7 | 0.818 | 9.1 | 0.137 | 0.622 |
+| ss_cold | 1 | 0.333 | 12.1 | 0.479 | 0.803 |
+| ff_hot | 1 | 1.41 | 2.04 | 0.071 | 0.501 |
+
+These come from `signoff sim signoff/ringadc.toml ramp_step --corner CORNER --samples 0` (commit
+f554ecb, extracted core). At ff_hot the common mode rings at 2 ns on top of a slower creep of about
+0.2 mV that is still moving at 430 ns, so its peaks are read against a moving level and `cm_zeta`
+there is only approximate.
 
 The trim search (`make trim`, commit 37955f6, extracted core) swept every code at every corner with
 this testbench. The table gives the code that it recorded and that code's figures. No code met the
