@@ -1,0 +1,1 @@
+cd build/signoff/ringadc/spec/settle/tt_sample_2 && stdbuf -oL ngspice -b run.sp
