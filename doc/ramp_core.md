@@ -37,7 +37,7 @@ the output common mode raises `vcmfb`, adds current to both stage-1 tails and pu
 down.
 
 The bias is one PMOS with its gate driven by the inverted `en`, feeding one diode-connected NMOS
-that gives `vbn` at about 20 uA. A small NMOS grounds `vbn` while `en` is low, so the core then
+that gives `vbn` at about 24 uA. A small NMOS grounds `vbn` while `en` is low, so the core then
 draws only leakage. The PMOS works at full gate drive, and its current falls at the slow and hot
 corners and rises at the fast ones by less than 2x, which is what the stages need. A bias that
 replicates the stage-1 inverter, or a stage 1 without a tail, would follow the trip-point current
@@ -72,7 +72,7 @@ before `az` falls, and `vbn` must then be within 1% of its final value.
 | MP1 | 12/0.13 um | Sets the trip point, 10 uA/um at VSG 0.58 V at tt |
 | MN1 | 18/0.2 um | 6.6 uA/um at VGS 0.45 V, leaves the tail its headroom |
 | MT1A, MT1B | 6.2/0.5 um, 5/0.5 um | Tail, 5.6x the bias diode, fixed share and common-mode share |
-| MPB, MNB | 0.5/0.75 um, 2/0.5 um | Bias, about 20 uA at tt, the diode at 10 uA/um so the tails saturate at a low VDS |
+| MPB, MNB | 0.6/0.75 um, 2/0.5 um | Bias, about 24 uA at tt (20 uA until attempt 17), the diode at 12 uA/um so the tails saturate at a low VDS; more bias current speeds up o1 and o2 at ss_hot and slows the negative residues at ss_cold (attempt 17) |
 | MP2, MN2, MT2 | 0.6x stage 1: 7.2/0.13, 10.8/0.2, 6.8/0.5 um | Stage 2 balances at the auto-zero point; about 70 uA at tt (estimate, twice the 0.3x core's 34 uA), so o2p and o2n keep up with their drawn wiring (attempts 14 to 16) |
 | R_OS | rppd 0.5 um wide, 0.55 kOhm fixed plus 4, 2 and 1 kOhm trim segments | Dead zone at half the resistance for twice the stage-2 current; the fixed part is small enough that with the segments removed (1 Ohm each) the core limit-cycles at ff_hot, while code 0, with the segments shorted through their switches, does not |
 | Trim bypass switches | NMOS 2, 2 and 4 um (trim2, trim1, trim0), L = 0.13 um | Twice the 0.3x core's widths, in step with the halved segments |
@@ -317,3 +317,15 @@ extracted from a copy of the project with the edited cell, redrawn by `make gds`
 | 16e | 16 with ideal resistors in place of the bypass switches, schematic core, code 0 | harness, ff_hot, full: 1 Ohm: hold_pp_mv 4.29 (ripple 37.7); 500 Ohm: 0.30, ripple 2.20, hold 0.0011; 1.5 kOhm: 0.18, hold 0.0007 | The schematic core limit-cycles only when the shorted chain is near its fixed part alone |
 | 16f | 16 with NMOS bypasses 4, 4 and 8 um (16f1), or 3, 3 and 6 um with a 0.2 kOhm fixed part (16f2), drawn and extracted | harness, ff_hot, full: 16f1 code 0: 4.59, ripple 6.45, hold 0.265; code 1: 0.57, ripple 1.38. 16f2 code 0: 4.88, hold 0.214; codes 1 to 3: 0.76 (ripple 1.30), 0.80 (ripple 0.86), 1.07; tt codes 2 to 4: 1.04, 0.74 (ripple 0.73), 2.11 | Neither limit-cycles with every segment shorted (hold_pp_mv under 0.5), so the fault would still not be caught. The 16f2 drawing fails DRC (salicide-block and extraction-block spacing at the 1 by 0.7 um fixed resistor) and was simulated only |
 | 16g | 16 with NMOS bypasses 4, 4 and 8 um and a 0.2 kOhm fixed part (1 by 0.7 um), drawn (the fixed resistor as in 16f2, DRC not run) and extracted | harness, ff_hot, full, code 0: 9.29, ripple 9.95, hold_pp_mv 2.03; codes 1 to 5: 0.99 (ripple 2.42), 1.18, 1.41, 4.08, 4.96. tt codes 0 to 2: 0.28 (ripple 1.14), 0.34 (ripple 0.36), 1.28 | Limit cycle with every segment shorted, so the fault would be caught, but the best ff_hot code now settles to 0.99 mV (0.77 mV with 16) and its ripple grows; rejected as a weaker design |
+| 17a | 16, settle harness with the output common mode, vcmfb, vbn and every stage node saved | ss_hot code 7: 2.47 (as signoff); common mode 2.4 to 3.4 mV from its end after 15 ns, ring of 7.2 ns, damping 0.16. Residue 20 to 50 mV off 5 ns into amplification, then a time constant of 3.5 to 4.5 ns | A slow approach after slewing with a common-mode ring on top, see the note on the common-mode ring |
+| 17b | 16 with the common-mode feedback opened (MT1B gates on vbn) | harness, ss_hot codes 1, 3, 5: 2.83, 1.63, 3.38; ring 5.2 to 7 ns, damping 0.23 to 0.30; common mode 10 to 19 mV high | The ring stays without the feedback, so each half's own loop rings in common mode |
+| 17c | 16 with the common-mode sense capacitors 5.5 fF | harness, ss_hot codes 1, 3, 7: 2.32, 4.35, 6.20; ss_cold codes 0, 1: 2.92, 2.77 | Less feedback lengthens the ring, damps nothing |
+| 17d | 16 with MT1B halved and MT1A 1.4x | harness, ss_hot code 7: 3.65, damping 0.22 | Worse |
+| 17e | 16 with vbn from an ideal source, or the stage-2 tails behind 30 kOhm from vbn | harness, ss_hot code 7: 2.52 and 4.01; code 3 with the ideal source 3.56 | The bias node is not the path |
+| 17f | 16 with the CMFB precharge switched by az, released 17.5 ns before amp | harness, ss_hot code 7: 2.47; ss_cold code 1: 1.68; vcmfb still ends 9 to 11 mV above vbn | No change, because that offset is the feedback's own correction, not the precharge |
+| 17g | 16 with stage 2 at k = 1.5 (0.9x of stage 1) | harness, ss_hot codes 3 to 7: 3.52, 4.86, 3.95, 4.17, 4.48; damping 0.26 to 0.33 | Damps the ring, slows the approach |
+| 17h | 16 with the bias PMOS 1.2, 1.35 and 1.6 times wider | harness, best code: 1.2x: ss_hot 1.46 (code 1), ss_cold 1.48 (code 0), tt 0.27, ff_hot 0.35, fs_cold 0.11. 1.35x: ss_hot 1.26, ss_cold 2.45, tt 0.18, ff_hot 0.23, fs_cold 0.04. 1.6x: ss_hot 0.70 (code 6), ss_cold 3.65 | More stage current damps ss_hot and slows the negative residues at ss_cold; 1.2x is the core described here |
+| 17i | 17h at 1.2x with the trim2 segment shorted, or every segment shorted, at ss_cold | harness, code 0: 5.55 (ring), 165 (limit cycle) | At ss_cold a narrower dead zone than code 0 rings |
+| 17j | 16 without the 1.98 fF from the p half's o1 to the n half's g1 (0.105 fF the other way) | harness, ss_cold code 1: 1.30, the five residues 0.77 to 1.30; ss_hot code 7: 2.78 | The layout's one large cross-coupling makes the halves unequal at ss_cold; not yet redrawn |
+| 17k | 16 and 17h (1.2x) with the output devices at L = 0.2 um, 1.5x wide | harness, ss_cold code 1: 27.2 (16), 8.97 (1.2x); ss_hot code 7: 12.0 (16), code 2: 3.24 (1.2x) | The heavier o2 nodes ring |
+| 17l | 17h at 1.2x without the 1.98 fF cross-coupling of 17j, or with every rppd 0.83x long | harness: without the coupling, ss_cold code 0 2.00, ss_hot code 1 1.39; rppd 0.83x, ss_cold code 0 1.70 | Neither moves the slow corners below 1.3 mV |
