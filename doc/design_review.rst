@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 A second reading of the plan added cases S1 to S3. The first transistor cut and the revised plan
-were reviewed again, which added V1 to V18. This table keeps each failing case, the fix that
+were reviewed again, which added V1 to V18, and the drawn core, the model and the first bit cell
+added V19 to V34. This table keeps each failing case, the fix that
 went into the design and the run or test that covers it. "Not covered yet" means that the part
 that would show the case is not built, and the case stands in ``signoff/pending``.
 
@@ -116,15 +117,11 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - serious
      - An off-by-one trim slip selects a neighbour that also passes, and a schematic patch never
        reaches a drawn core.
-     - Planted fault with the trim-switch enables tied high, so every R_OS segment is shorted. The
-       layout script draws the core from ``cells/ramp_core.spice`` and the fault's build step
-       (``make -B gds``) redraws it, so the patch reaches the drawn core.
-     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``. Not caught:
-       the bypass switches sit at mid-rail and keep several kOhm across a shorted segment, so the
-       fault equals code 0, which holds no limit cycle (settle at ff_hot, code 0, extracted:
-       hold_pp_mv 0.0016, ripple_mv 1.20). Wider bypasses that limit-cycle with every segment
-       shorted cost ff_hot settling (0.99 against 0.77 mV, attempts 16d to 16g of the core's
-       document), so the fault stands in ``signoff/pending``.
+     - Planted fault ``trim_polarity``: the bypass gates take the buffered trim bits instead of
+       their complements, which maps code c to 7 - c (V26). The layout script draws the core from
+       ``cells/ramp_core.spice`` and the fault's build step (``make -B gds``) redraws it, so the
+       patch reaches the drawn core.
+     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``residue_settle_mismatch``.
    * - S1
      - serious
      - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no
@@ -257,3 +254,106 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - A sine fit with four free parameters reads SNDR high by 10 log(N/(N - p)).
      - Error power divided by N - p.
      - ``convert_sndr`` and ``tests/test_sinefit.py``.
+   * - V19
+     - serious
+     - dc16 and convert close the SAR loop through d_cosim with no logic delay, so their figures
+       describe ideal logic timing.
+     - The loop moves into bit cells inside cdac1 and cdac2.
+     - Not covered yet: the bit cells are not in the converter benches (``sar_loop`` in
+       ``signoff/pending``). Every converter figure is of ideal logic timing until then.
+   * - V20
+     - serious
+     - The first DAC step after smp opens has 0.48 ns before cmp1 fires and is 12 to 47 mV off at
+       ss_cold.
+     - smpe and az open at edge 4, smp at edge 5.
+     - Not covered yet: the phase shift comes with the SAR loop part; ``sar_margin`` stands in
+       ``signoff/pending`` with its figure.
+   * - V21
+     - serious
+     - ``sar_margin`` measures flatness, not the error against a settled step.
+     - Project row ``sar_error``, the top-plate error at each comparator clock.
+     - Not covered yet: ``sar_error`` is not built (``sar_loop`` in ``signoff/pending``).
+   * - V22
+     - serious
+     - flow_setup misses on count to lp_mode, mode_changed, cal_mode and cal_word.
+     - Register the boundary decode a cycle early.
+     - Not covered yet: ``flow_setup`` stands in ``signoff/pending``.
+   * - V23
+     - serious
+     - Eleven 62-MOS bit cells triple a dc16 run.
+     - Bit cells of at most 24 MOS, shared clock buffering, cal forced at the ready detector.
+     - Not covered yet (``sar_loop``). ``.ci/run`` prints the time of every bench
+       (``tools/cpu_table.py``).
+   * - V24
+     - serious
+     - At ss_hot the residue carries a common-mode ring (7 to 9 ns, damping about 0.13) and a
+       current-starved differential approach.
+     - The ring is each half's own loop, excited alike in both halves; opening the common-mode
+       feedback or an ideal bias node does not damp it. The bias PMOS is 1.2x wider, so every stage
+       current rises (attempts 17a to 17k of the core's document,
+       ``doc/failures/common_mode_ring.md``).
+     - ``settle`` (``cm_settle_mv``, rows ``residue_settle``, ``residue_ripple`` and
+       ``residue_cm_settle``) and the common-mode step of ``ramp_step`` (``cm_zeta``). ss_hot and
+       ss_cold still miss and stand in ``signoff/pending``.
+   * - V25
+     - minor
+     - vbn jumps when amp rises and the CMFB precharge opens on the same edge, so vcmfb ends 9 to
+       12 mV above vbn.
+     - Tried in a harness copy: the precharge switched by az, released 17.5 ns before amp. vcmfb
+       still ends 9 to 11 mV above vbn and settling did not change, because that offset is the
+       feedback's own correction of the common mode. The core keeps the precharge on rst.
+     - ``cmfb_startup`` and ``cmfb_startup_lp`` at every corner, ``residue_offset``.
+   * - V26
+     - serious
+     - The planted ``trim_polarity`` tied every bypass on, which is code 0, a legal code.
+     - The fault is now the slip itself: bypass gates on the buffered trim bits, code c acts as
+       7 - c.
+     - ``signoff run`` fault ``trim_polarity`` on ``residue_settle_mismatch``.
+   * - V27
+     - minor
+     - sarloop_post's worst pick and its read-back and code counts have no known-answer test.
+     - Synthetic loop records with unequal margins in both orders.
+     - Not covered yet: comes with the loop bench of the SAR loop part (``sar_loop``).
+   * - V28
+     - serious
+     - The model's calibration path and ``benches/model.py`` are untested.
+     - A model test with a gain error removed by the fit, and tests of ``benches/model.py``.
+     - ``tests/test_model.py::test_weight_fit_removes_the_gain_error`` covers the fit.
+       ``benches/model.py`` has no test yet.
+   * - V29
+     - minor
+     - The model and noise_post take the top-plate capacitance differently, and comparator noise
+       and offset are constants.
+     - One top-plate capacitance from an .ac run in both, comparator figures from runs.
+     - Not covered yet: comes with the model agreement part (``model_agreement`` in
+       ``signoff/pending``).
+   * - V30
+     - minor
+     - The tracking time after the phase shift is 12.5 ns, not 15 ns.
+     - The bootsw budget names 12.5 ns.
+     - Not covered yet: comes with the phase shift of the SAR loop part.
+   * - V31
+     - serious
+     - smp2 closing at edge 6 kicks stage 1's floating top plates through Cf.
+     - smp2 closes at edge 5 with smp.
+     - Not covered yet: comes with the phase shift of the SAR loop part.
+   * - V32
+     - serious
+     - 24-MOS bit cells still leave CI at 220 to 280 CPU-minutes.
+     - A per-bench time table, benches without idle blocks.
+     - ``.ci/run`` prints the time of every bench. Over budget: ``ci_budget`` in
+       ``signoff/pending``.
+   * - V33
+     - serious
+     - A common-mode budget of 1 mV at 15 ns is too loose, since half of a common-mode ring turns
+       differential.
+     - Output common mode within 0.2 mV of its end value from 15 ns to the phase end, at both
+       speeds.
+     - ``settle`` and ``lpsettle`` print ``cm_settle_mv`` (rows ``residue_cm_settle`` and
+       ``residue_cm_settle_lp``, tested in ``tests/test_settle_measure.py``). Missed, in
+       ``signoff/pending``.
+   * - V34
+     - serious
+     - A forced cal decision that waits for a comparator sitting on its threshold keeps its trial.
+     - In cal mode the ready detector raises rdy from the comparator clock.
+     - Not covered yet: the ready detector of the SAR loop part (``sar_loop``).
