@@ -121,7 +121,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
        their complements, which maps code c to 7 - c (V26). The layout script draws the core from
        ``cells/ramp_core.spice`` and the fault's build step (``make -B gds``) redraws it, so the
        patch reaches the drawn core.
-     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``residue_settle_mismatch``.
+     - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``: tt's code 0
+       acts as code 7, which holds a 1.63 mV limit cycle at tt (settle, extracted).
    * - S1
      - serious
      - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no
@@ -308,7 +309,7 @@ that would show the case is not built, and the case stands in ``signoff/pending`
      - The planted ``trim_polarity`` tied every bypass on, which is code 0, a legal code.
      - The fault is now the slip itself: bypass gates on the buffered trim bits, code c acts as
        7 - c.
-     - ``signoff run`` fault ``trim_polarity`` on ``residue_settle_mismatch``.
+     - ``signoff run`` fault ``trim_polarity`` on ``ramp_stability``.
    * - V27
      - minor
      - sarloop_post's worst pick and its read-back and code counts have no known-answer test.

@@ -94,7 +94,7 @@ every miss stands in `signoff/pending`, the list of unmet rows and unbuilt parts
 | `signoff sim signoff/ringadc.toml model --corner tt --samples 0 --out build/model_tt` | Chain and noise runs at one corner, then the converter model over 20 mismatch seeds (`doc/model.md`) | 40 s on one core | `build/model_tt/spec/model/tt/` (runs, `parameters.json`) |
 | `signoff sim signoff/ringadc.toml sarloop --corner ss_cold --samples 0` | The stage-1 loop through the bit cells: cdac1, cmp1 and five cells converting five inputs (`doc/sarbit.md`) | 1 to 1.5 min on one core | `build/signoff/ringadc.sim.sarloop/` (deck, `sarloop.txt`, `post.log`) |
 | `make model RUN=build/model_tt` | The model on the parameters of that run: spectrum summary and a table of its terms | 5 s | terminal |
-| `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp`; exits 1 while no code meets the acceptance rule | about 50 min with `TRIM_JOBS=5` (eight block runs and twelve sample runs at each corner) | `build/trim/`, `cal/dz_trim.sp` |
+| `make trim` | Trim search at every corner, rewrites `cal/dz_trim.sp`; exits 1 while no code meets the acceptance rule | about 50 min with `TRIM_JOBS=8` (eight settle runs at each corner, and eighteen sample runs at tt, ff_hot and fs_cold) | `build/trim/`, `cal/dz_trim.sp` |
 | `signoff run corners/crossed.toml` | Each block's shortest bench at the crossed corners, outside CI | 15 min on 8 cores | `doc/corners.md` holds the last figures |
 | `python3 tools/cpu_table.py ramp_core ringadc` | The time of each bench of the last `signoff run` of each configuration, from the run folders' log files (wall time); exits 1 on a missing or damaged result | seconds | terminal |
 | `make tables` | Regenerates the gm/ID, switch-resistance and inverter-delay tables | 5 min | `doc/tables/` |

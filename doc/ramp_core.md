@@ -91,19 +91,28 @@ gate is at VDD. Code 7 is therefore the widest dead zone and code 0 the narrowes
 steps are not binary. The resistor chain sits between 0.4 and 0.8 V, where a bypass switch still has
 several kOhm (18 to 26 kOhm um at VGS 0.5 to 0.55 V, tables ron_nmos_tt and ron_nmos_ss_cold), so
 the switches set much of the dead zone of the low codes, most of all at the slow corners. A wider
-dead zone is not always more stable either, because R_OS is also the only pull-up of `o2n`.
+dead zone is not always more stable either, because R_OS is also the only pull-up of `o2n`. At tt
+code 7 holds a limit cycle (`hold_pp_mv` 1.63 in settle, extracted, `signoff sim
+signoff/ringadc.toml settle --corner tt --samples 0 --at trim_code=7`), so a trim word applied
+the wrong way round fails `ramp_stability`, which the planted fault `trim_polarity` relies on.
 
 The code for each corner is therefore found by simulation. `make trim` runs the trim search
 (`benches/trim.py`) through `signoff sim` at each corner, one corner at a time, and rewrites
 `cal/dz_trim.sp`, which every converter bench includes. The search sweeps the eight codes with the
-block testbench, checks the two best codes at tt, ff_hot and fs_cold against the six mismatch
+settling bench (`benches/settle.sp`, the bench of the residue rows), checks the three best codes
+at tt, ff_hot and fs_cold against the six mismatch
 samples, and accepts a code only if its nominal run and every sample meet every limit with half of
 it to spare and the next narrower code meets the ripple limit. Code 0 has no narrower neighbour and
 is never accepted. The survivors are ranked by `lin_mv`. The search takes the samples from signoff
-itself: it calls `signoff sim signoff/ringadc.toml trim --samples 6 --at trim_code=A,B`, and in
+itself: it calls `signoff sim signoff/ringadc.toml trim --samples 6 --at trim_code=A,B,C`, and in
 each of those runs signoff supplies the mismatch models and the sample's seed in
 `$SIGNOFF_HEADER` (and `SIGNOFF_SEED`) and the code in `SIGNOFF_TRIM_CODE`. The record names each
 corner's run and lists every figure it used.
+
+Until attempt 17 the search swept the block testbench (`benches/ramp_step.sp`), which is slower
+to run than the settling bench and ranked the codes differently from it. On the present core at
+ss_cold it read 1.57, 1.13 and 1.06 mV for codes 0, 1 and 2 where the settling bench reads 1.48,
+1.87 and 2.40 mV (harness runs, attempt 17h), so it would have chosen the worst of the three.
 
 ## Results
 
@@ -151,47 +160,41 @@ appears, the run prints a line that says so and reads `cm_zeta` as 1 and `cm_per
 
 | Corner | Code | cm_step_mv | cm_period_ns | cm_zeta | cm_to_diff_mv |
 |---|---|---|---|---|---|
-| ss_hot | 7 | 0.818 | 9.1 | 0.137 | 0.622 |
-| ss_cold | 1 | 0.333 | 12.1 | 0.479 | 0.803 |
-| ff_hot | 1 | 1.41 | 2.04 | 0.071 | 0.501 |
+| ss_hot, bias of attempt 16 | 7 | 0.818 | 9.1 | 0.137 | 0.622 |
+| ss_hot | 0 | 0.668 | 5.34 | 0.257 | 1.21 |
+| ss_hot | 7 | 0.704 | 10.8 | 0.211 | 0.550 |
+| ss_cold | 0 | 0.206 | 10.9 | 0.533 | 0.973 |
+| ss_cold | 2 | 0.219 | overdamped | 1 | 0.773 |
+| tt | 0 | 0.570 | 3.82 | 0.272 | 1.04 |
+| ff_hot | 0 | 1.43 | 1.74 | 0.072 | 0.519 |
 
-These come from `signoff sim signoff/ringadc.toml ramp_step --corner CORNER --samples 0` (commit
-f554ecb, extracted core). At ff_hot the common mode rings at 2 ns on top of a slower creep of about
-0.2 mV that is still moving at 430 ns, so its peaks are read against a moving level and `cm_zeta`
-there is only approximate.
+The first row comes from `signoff sim signoff/ringadc.toml ramp_step --corner ss_hot --samples 0`
+on the core with the 0.5 um bias PMOS (commit f554ecb, extracted core). The others are the
+ramp_step runs of a `make trim` on the present core (commit 997c56a, extracted core), made before
+the trim search moved to the settling bench. At ff_hot the common mode rings at 2 ns on top of a
+slower creep of about 0.2 mV that is still moving at 430 ns, so its peaks are read against a moving
+level and `cm_zeta` there is only approximate. The common-mode ring at ss_hot went from a damping
+of 0.14 to 0.26 with the wider bias PMOS.
 
-The trim search (`make trim`, commit 37955f6, extracted core) swept every code at every corner with
-this testbench. The table gives the code that it recorded and that code's figures. No code met the
-acceptance rule at any corner.
+### Trim record
 
-| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0.355 | 0.355 | 0.000182 | 0.206 | 3.4 |
-| ss_hot | 7 | 2.48 | 2.47 | 0.0638 | 0.85 | 2.94 |
-| ss_cold | 1 | 0.746 | 0.743 | 2.49e-05 | 0.514 | 2.66 |
-| ff_hot | 1 | 0.873 | 0.893 | 0.00844 | 0.359 | 3.87 |
-| fs_cold | 0 | 0.264 | 0.458 | 0.000393 | 0.134 | 3.97 |
+`make trim` on the present core (extracted, 2026-12-21, sweep on the settling bench) recorded the
+codes below, each with its nominal settle figures, and for the corners with samples the worst of
+the six samples of that code. No code met the acceptance rule at any corner: the residue line's
+intercept (`offset_mv`) with mismatch reaches 18 to 26 mV, over half of its 23.4 mV limit, and
+ss_hot and ss_cold miss the settling limits at every code. `cal/dz_trim.sp` lists every figure.
 
-Until that commit the testbench reset its top plates with 5 um pairs to VCM, an earlier cdac1,
-and read `lin_mv` near 10 mV at every code at ss_hot and ss_cold with the zero residue at -15 mV.
-With cdac1's own switches it agrees with the settle bench on the same code (ss_hot, code 7:
-`lin_mv` 0.85 against 0.95, zero residue -3.3 against -3.6 mV), and the search chose the same
-codes as before at every corner.
+| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | worst sample err_mv, ripple_mv |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.343 | 0.341 | 0.0068 | 0.162 | 3.08 | 0.367, 0.362 |
+| ss_hot | 0 | 1.27 | 1.25 | 0.0072 | 0.113 | 2.54 | |
+| ss_cold | 0 | 1.48 | 1.44 | 0.0056 | 0.652 | 0.304 | |
+| ff_hot | 1 | 0.348 | 0.352 | 0.0028 | 0.240 | 3.66 | 0.523, 0.511 |
+| fs_cold | 0 | 0.114 | 0.137 | 0.0084 | 0.102 | 3.38 | 0.149, 0.179 |
 
-Mismatch, six samples each, in the same testbench:
-
-| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0.145 to 0.689 | 0.152 to 0.689 | 0.000299 to 0.00115 | 0.109 to 0.278 | 1.04 to 14.9 |
-| tt | 1 | 0.563 to 0.706 | 0.563 to 0.705 | 0.000316 to 0.00114 | 0.0576 to 0.319 | 0.796 to 14.8 |
-| ff_hot | 0 | 0.59 to 1.05 | 0.797 to 1.43 | 0.00354 to 0.0333 | 0.397 to 0.517 | 4.18 to 21.5 |
-| ff_hot | 1 | 0.297 to 1.03 | 0.336 to 1.24 | 0.00289 to 0.0335 | 0.288 to 0.497 | 4 to 21.6 |
-| fs_cold | 0 | 0.114 to 0.513 | 0.146 to 0.546 | 0.000707 to 0.00337 | 0.109 to 0.182 | 1.09 to 15 |
-| fs_cold | 1 | 0.218 to 1.39 | 0.218 to 1.38 | 0.000728 to 0.00339 | 0.0286 to 0.197 | 0.805 to 14.9 |
-
-Code 0 keeps every sample within 1 mV at tt and fs_cold, but it is never accepted because it has
-no narrower neighbour. At ff_hot every sample of both codes ripples by more than 0.3 mV and the
-worst by 1.2 to 1.4 mV.
+The five corners took about 48 minutes with `TRIM_JOBS=8`. tt and ss_hot were then run again
+(19 minutes), because the search began to check three codes with the samples instead of two while
+it ran; ss_cold, ff_hot and fs_cold already checked three.
 
 ### Full chain
 

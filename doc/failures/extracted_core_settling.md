@@ -39,8 +39,10 @@ stage-2 current against the drawn loads. residue_settle and residue_ripple stand
 
 ## Second fix: twice the stage-2 current
 
-The waveform of the drawn core at ss_hot (code 2) shows no slow creep but an underdamped ring: both
-halves and vcmfb swing with a 5 to 6 ns period that has not died out 15 ns into the phase. With the
+The waveform of the drawn core at ss_hot (code 2) shows no slow creep but a ring: both halves and
+vcmfb swing together with a 5 to 6 ns period that has not died out 15 ns into the phase. The note on
+the common-mode ring later showed that this ring is mostly common mode, each half's own loop
+excited alike, on top of a slow differential approach. With the
 stage-2 devices and trim switches made k times wider and every rppd k times shorter in a copy of the
 extracted netlist, ss_hot (code 2, first two residues) read 4.62 mV at k = 1.5 and 1.22 mV at k = 2,
 against 9.75; halving every capacitor on o2p, o2n and the R_OS taps at k = 2 then changed nothing
@@ -71,4 +73,5 @@ tt and fs_cold now meet both settling rows, and the miss at ss_hot fell from 9.7
 residue_settle and residue_ripple stay in `signoff/pending` for ss_hot, ss_cold and ff_hot. The
 codes that the block testbench picks and the best codes of the full chain differ by up to four
 steps at ss_hot, because the error is not monotonic in the code: it follows where the
-underdamped approach stands at 15 ns.
+common-mode ring and the slow differential approach stand at 15 ns (see the note on the
+common-mode ring, which also moved the trim search to the settling bench).
