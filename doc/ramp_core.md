@@ -198,44 +198,36 @@ it ran; ss_cold, ff_hot and fs_cold already checked three.
 
 ### Full chain
 
-These figures come from `benches/settle.sp` and `benches/bias.sp`, which instantiate the whole
-converter, run with `signoff sim signoff/ringadc.toml BENCH --samples 0` on the extracted core and the
-codes of `cal/dz_trim.sp` (commit 441cff0).
+The settle figures below come from the runs of `make trim` at the recorded codes, which are the
+same deck, netlist and code as the settle bench in CI (`benches/settle.sp`, the whole converter,
+extracted core, 2026-12-21). The 5 MS/s figures come from `signoff sim signoff/ringadc.toml
+lpsettle --corner CORNER --samples 0 --at trim_code=CODE` on the same core. `cm_settle_mv` is the
+output common mode's largest distance from its end value after 15 ns.
 
-| Corner | Code | settle err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | bias cm_err_mv |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.29 | 0.29 | 0.006 | 0.17 | 3.16 | 5.2 |
-| ss_hot | 7 | 2.47 | 2.45 | 0.087 | 0.95 | 3.00 | 19.1 |
-| ss_cold | 1 | 1.66 | 1.63 | 0.006 | 0.50 | 0.25 | 9.6 |
-| ff_hot | 1 | 0.77 | 0.73 | 0.003 | 0.13 | 3.70 | 4.8 |
-| fs_cold | 0 | 0.23 | 0.41 | 0.008 | 0.12 | 3.43 | 4.3 |
+| Corner | Code | err_mv | ripple_mv | hold_pp_mv | lin_mv | offset_mv | cm_settle_mv | lpsettle err_mv, ripple_mv |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.343 | 0.341 | 0.0068 | 0.162 | 3.08 | 0.131 | 0.102, 0.102 |
+| ss_hot | 0 | 1.27 | 1.25 | 0.0072 | 0.113 | 2.54 | 1.85 | 1.02, 1.18 |
+| ss_cold | 0 | 1.48 | 1.44 | 0.0056 | 0.652 | 0.304 | 0.941 | 0.682, 0.672 |
+| ff_hot | 1 | 0.348 | 0.352 | 0.0028 | 0.240 | 3.66 | 0.235 | 0.306, 0.303 |
+| fs_cold | 0 | 0.114 | 0.137 | 0.0084 | 0.102 | 3.38 | 0.143 | 0.107, 0.104 |
 
 The limits are 1 mV for `err_mv`, 0.5 mV for `ripple_mv` and `hold_pp_mv`, 5.9 mV for `lin_mv`,
-23.4 mV for `offset_mv` and 20 mV for `cm_err_mv`.
+23.4 mV for `offset_mv` and 0.2 mV for `cm_settle_mv` (the plan's budget).
 
-The core meets every settling row at tt and fs_cold, and `ramp_stability`, `residue_linearity`,
-`residue_offset` and `cmfb_startup` at every corner. It misses `residue_settle` and
-`residue_ripple` at ss_hot and ss_cold, and `residue_ripple` at ff_hot, where the approach is
-underdamped. The CI run gives the mismatch rows.
+The core meets every settling row at tt, ff_hot and fs_cold, and `ramp_stability`,
+`residue_linearity` and `residue_offset` at every corner. It misses `residue_settle` and
+`residue_ripple` at ss_hot and ss_cold, where the differential approach after slewing is slow and
+a common-mode ring rides on it (the note on the common-mode ring). With the 0.5 um bias PMOS the
+worst corner read 2.47 mV (ss_hot) and ff_hot missed the ripple limit with 0.73 mV.
 
-The trim-polarity fault (`tests/faults/trim_polarity.patch`) ties the three bypass enables high, so
-every segment is shorted through its switch, which is code 0 at every corner. Settle at ff_hot with
-code 0 gives `err_mv` 0.53, `ripple_mv` 1.20 and `hold_pp_mv` 0.0016 (`signoff sim
-signoff/ringadc.toml settle --corner ff_hot --samples 0 --at trim_code=0`, extracted), so it fails
-`residue_ripple` but not `ramp_stability`, its target. The bypass NMOS sit at mid-rail and keep
-several kOhm across a shorted segment, so the dead zone never gets narrow enough to limit-cycle.
-Only with every segment replaced by 1 Ohm does the core limit-cycle at ff_hot (attempt 16c).
-
-Stronger bypasses were tried in attempts 16d to 16g. At ff_hot a 1/0.13 um NMOS with its gate at
-VDD has 4.3 kOhm at 0.63 V and a PMOS with its gate at 0 V has 7.2 kOhm (operating point with 10 mV
-across the device), so a switch that shorts a 1 kOhm segment at mid-rail must be several um wide,
-and its junctions then load the chain between `o2p` and `o2n`. The limit cycle sets in at ff_hot
-when the shorted chain falls below roughly 2.9 kOhm, while the best code there has about 4 kOhm (both
-estimated from these device resistances).
-Only attempt 16g, with 4, 4 and 8 um bypasses and a 0.2 kOhm fixed part, limit-cycles with every
-segment shorted, and it moves the best ff_hot settling from 0.77 to 0.99 mV against the 1 mV limit.
-That would weaken the design, so the core keeps the bypasses of attempt 16 and the fault stands in
-`signoff/pending`.
+The planted fault `trim_polarity` (`tests/faults/trim_polarity.patch`) wires the bypass gates to
+the buffered trim bits instead of their complements, so code c acts as code 7 - c. tt's code 0
+then acts as code 7, which holds a limit cycle (`hold_pp_mv` 1.63), so `ramp_stability` fails. The
+patched core was drawn with `make gds` and settle at tt read 1.63 mV of hold ripple (`signoff sim
+signoff/ringadc.toml settle --corner tt --samples 0` in a patched copy). Attempts 16d to 16g tried
+stronger bypass switches for the earlier form of this fault, which tied every bypass on and so
+equalled the legal code 0.
 
 ### Extracted core
 
@@ -304,7 +296,7 @@ extracted from a copy of the project with the edited cell, redrawn by `make gds`
 
 | Attempt | Change | Figures (err_mv unless named) | Finding |
 |---|---|---|---|
-| 14 | None: the committed core, drawn (0.3x stage 2, 2.1 kOhm fixed part) | signoff, ss_hot code 2: 9.75, ripple 10.7, hold 0.035, lin 1.52, offset 5.22, gain -2.7% (as CI). Waveform (harness, saved): both halves and vcmfb (0.449 to 0.464 V) ring with a 5 to 6 ns period that decays slowly | The final approach is underdamped, not a slow creep |
+| 14 | None: the committed core, drawn (0.3x stage 2, 2.1 kOhm fixed part) | signoff, ss_hot code 2: 9.75, ripple 10.7, hold 0.035, lin 1.52, offset 5.22, gain -2.7% (as CI). Waveform (harness, saved): both halves and vcmfb (0.449 to 0.464 V) ring with a 5 to 6 ns period that decays slowly | A ring, not a slow creep; attempt 17a found it mostly common mode, on a slow differential approach |
 | 14a | Old drawn netlist, stage-2 scale k (edited netlist, old wiring) | harness short, ss_hot code 2: k = 1.5: 4.62; k = 2: 1.22 (residue 1 0.30); k = 3: 2.17 (residue 1 0.09) | More stage-2 current at the same dead zone damps the approach; 2x is enough |
 | 14b | 14a at k = 2, rppd a further 0.6x or 1.4x | harness short, ss_hot code 2: 2.52 (ripple 3.30), 4.80 | The dead zone of code 2 at k = 2 is near the best at ss_hot |
 | 14c | 14a at k = 2, common-mode sense capacitors 11 fF | harness short, ss_hot code 2: 1.61 | Not the lever |
