@@ -75,7 +75,7 @@ XITRIM02 trim0_bar trim0_buf vdd vss ramp_inv
 XIEN en en_bar vdd vss ramp_inv
 
 * Bias
-XMPB vbn en_bar vdd vdd sg13_lv_pmos w=0.6u l=0.75u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 24 uA at full gate drive, also the enable; 0.5 um left ss_hot too slow and 0.8 um slowed the negative residues at ss_cold
+XMPB vbn en_bar vdd vdd sg13_lv_pmos w=0.6u l=0.75u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; about 23 uA at full gate drive, also the enable; 0.5 um left ss_hot too slow and 0.8 um slowed the negative residues at ss_cold
 XMNB vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; diode, 10 uA/um at VGS 0.46 V so the tails saturate with less headroom, table gmid_nmos L=0.5u
 XMNOFF vbn en_bar vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; grounds vbn while disabled
 

@@ -37,7 +37,7 @@ the output common mode raises `vcmfb`, adds current to both stage-1 tails and pu
 down.
 
 The bias is one PMOS with its gate driven by the inverted `en`, feeding one diode-connected NMOS
-that gives `vbn` at about 24 uA. A small NMOS grounds `vbn` while `en` is low, so the core then
+that gives `vbn` at about 23 uA (14 % above the 0.5 um PMOS of attempt 16). A small NMOS grounds `vbn` while `en` is low, so the core then
 draws only leakage. The PMOS works at full gate drive, and its current falls at the slow and hot
 corners and rises at the fast ones by less than 2x, which is what the stages need. A bias that
 replicates the stage-1 inverter, or a stage 1 without a tail, would follow the trip-point current
@@ -72,7 +72,7 @@ before `az` falls, and `vbn` must then be within 1% of its final value.
 | MP1 | 12/0.13 um | Sets the trip point, 10 uA/um at VSG 0.58 V at tt |
 | MN1 | 18/0.2 um | 6.6 uA/um at VGS 0.45 V, leaves the tail its headroom |
 | MT1A, MT1B | 6.2/0.5 um, 5/0.5 um | Tail, 5.6x the bias diode, fixed share and common-mode share |
-| MPB, MNB | 0.6/0.75 um, 2/0.5 um | Bias, about 24 uA at tt (20 uA until attempt 17), the diode at 12 uA/um so the tails saturate at a low VDS; more bias current speeds up o1 and o2 at ss_hot and slows the negative residues at ss_cold (attempt 17) |
+| MPB, MNB | 0.6/0.75 um, 2/0.5 um | Bias, about 23 uA at tt (20 uA until attempt 17), the diode at 11 uA/um so the tails saturate at a low VDS; more bias current speeds up o1 and o2 at ss_hot and slows the negative residues at ss_cold (attempt 17) |
 | MP2, MN2, MT2 | 0.6x stage 1: 7.2/0.13, 10.8/0.2, 6.8/0.5 um | Stage 2 balances at the auto-zero point; about 70 uA at tt (estimate, twice the 0.3x core's 34 uA), so o2p and o2n keep up with their drawn wiring (attempts 14 to 16) |
 | R_OS | rppd 0.5 um wide, 0.55 kOhm fixed plus 4, 2 and 1 kOhm trim segments | Dead zone at half the resistance for twice the stage-2 current; the fixed part is small enough that with the segments removed (1 Ohm each) the core limit-cycles at ff_hot, while code 0, with the segments shorted through their switches, does not |
 | Trim bypass switches | NMOS 2, 2 and 4 um (trim2, trim1, trim0), L = 0.13 um | Twice the 0.3x core's widths, in step with the halved segments |
@@ -136,6 +136,23 @@ devices draw no static current in this phase.
 The current stays within 1.95x from ss_cold to ff_hot and under 350 uA at tt. The bias and both
 stage-1 tails take it, about 20 uA and 120 uA per half at tt. At ss_cold the tail is close to the
 edge of saturation.
+
+The extracted core, measured the same way but in a 400 ns transient of the core alone (inputs on
+VCM through 1 kOhm, 0.4 pF on each output, the last 100 ns averaged; a hand run on the netlist
+that signoff extracted), gives the following with the 0.5 um bias PMOS of attempt 16 and the
+0.6 um one of attempt 17h:
+
+| Corner | 0.5 um: current (uA) | 0.6 um: current (uA) | 0.6 um: vbn (mV) | 0.6 um: stage-1 tail VDS (mV) |
+|---|---|---|---|---|
+| tt | 230 | 263 | 474 | 185 |
+| ss_hot | 150 | 171 | 465 | 156 |
+| ss_cold | 142 | 154 | 512 | 72 |
+| ff_hot | 289 | 332 | 424 | 376 |
+| fs_cold | 265 | 305 | 469 | 187 |
+
+The wider PMOS raises the current by 9 to 15 %, least at ss_cold, where the tails have 72 mV left.
+The spread from ss_cold to ff_hot grows from 2.04x to 2.16x, over the plan's factor of 2, and
+stands in `signoff/pending`.
 
 ### Block testbench
 
