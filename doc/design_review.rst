@@ -122,7 +122,8 @@ that would show the case is not built, and the case stands in ``signoff/pending`
        ``cells/ramp_core.spice`` and the fault's build step (``make -B gds``) redraws it, so the
        patch reaches the drawn core.
      - ``trim_polarity`` (``tests/faults/trim_polarity.patch``) on ``ramp_stability``: tt's code 0
-       acts as code 7, which holds a 1.63 mV limit cycle at tt (settle, extracted).
+       acts as code 7, which holds a 1.63 mV limit cycle at tt (settle, extracted). The clean-clone
+       run of af182c0 caught it at tt and fs_cold (2.36 mV at fs_cold).
    * - S1
      - serious
      - The comparator-to-sequencer path leaves 50 ps for logic and setup, and d_cosim needs no
