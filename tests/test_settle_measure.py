@@ -93,8 +93,7 @@ def settle_amplify(index):
 def settle_case(tmp_path, firsts, peaks, ends, hold_pp, common=None):
     points = [(0.0, 0.0)]
     for index, (first, peak, end) in enumerate(zip(firsts, peaks, ends)):
-        amplify = TFIRST + index * TCONV + 11 * TCLK
-        points += window(amplify + 15e-9, amplify + 7 * TCLK - 50e-12, end, first, peak)
+        points += window(*settle_amplify(index), end, first, peak)
 
     # Hold phase, a triangle of hold_pp with a step before the window
     start = TC5 + 11 * TCLK + THOLD - 50e-9
@@ -145,17 +144,21 @@ def test_settle_line_of_a_bent_residue(tmp_path, bent, lin_mv, gain_pct):
     assert figures["fit_gain_err_pct"] == pytest.approx(gain_pct, abs=1e-4)
 
 
+def lpsettle_amplify():
+    """Start and end of the settle window of the first amplification after enable."""
+    return TONE + 11 * TCLK + 15e-9, TONE + 18 * TCLK - 50e-12
+
+
 def lpsettle_case(tmp_path, first, peak, final, settled, common_first, common_settled,
                   swings=None, edge=None):
-    amplify = TONE + 11 * TCLK
+    start, stop = lpsettle_amplify()
     end_two = TTWO + 18 * TCLK - 50e-12
-    points = [(0.0, 0.0)] + window(amplify + 15e-9, TONE + 18 * TCLK - 50e-12, final, first, peak)
+    points = [(0.0, 0.0)] + window(start, stop, final, first, peak)
     points += [(end_two - 5e-9, settled + 0.1), (end_two - GUARD, settled), (end_two + GUARD, settled),
                (250e-9, settled)]
-    common = [(0.0, 0.0), (TONE + 18 * TCLK - 50e-12, common_first), (end_two, common_settled),
-              (250e-9, 0.0)]
+    common = [(0.0, 0.0), (stop, common_first), (end_two, common_settled), (250e-9, 0.0)]
     if swings is not None or edge is not None:
-        common = [(0.0, 0.0)] + ring(amplify + 15e-9, TONE + 18 * TCLK - 50e-12, common_first, swings, edge)
+        common = [(0.0, 0.0)] + ring(start, stop, common_first, swings, edge)
         common += [(end_two, common_settled), (250e-9, 0.0)]
     params = {"tone": TONE, "ttwo": TTWO, "tclk": TCLK}
     return run_deck(tmp_path, "lpsettle_measure.inc", points, common, params, 250e-9)
@@ -231,7 +234,7 @@ def test_lpsettle_common_mode_ring(tmp_path, sign):
 @pytest.mark.parametrize("edge, cm_settle_mv", [(-0.1e-9, 0.0), (0.05e-9, 3.0)],
                          ids=["step before 15 ns", "step after 15 ns"])
 def test_lpsettle_common_mode_window(tmp_path, edge, cm_settle_mv):
-    start = TONE + 11 * TCLK + 15e-9
+    start, _ = lpsettle_amplify()
     figures = lpsettle_case(tmp_path, first=0.0, peak=0.0, final=0.7492, settled=0.7492,
                             common_first=0.005, common_settled=0.0, edge=start + edge)
     assert figures["cm_settle_mv"] == pytest.approx(cm_settle_mv, abs=1e-5)
